@@ -1,0 +1,151 @@
+ota_loop: opamp loop gain in the accumulate state, cdn as feedback, preamp as load (DM and CMFB loops)
+* The ota drives cdn (hold, as high; rst, trk, sh, tc1, top, c2r, ax low, each through 1 kohm) and the
+* preamp (cal low, trim code 15). AC analysis, three runs on one operating point:
+*  1. DM voltage injection, 2. DM current injection: a probe (vz in series, iz into the network side)
+*     in each output line; Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), gives the
+*     differential loop gain (pm_deg, ugf_mhz); A0 = -(oa_p - oa_n)/(sump - sumn) at 100 Hz.
+*  3. CM current injection into both outputs: the CMFB's return ratio about the pfet loads' gm,
+*     T_cm = gm vctrl / (i - gm vctrl), with vctrl = v(xota.ctrl) (cm_pm_deg, cm_ugf_mhz).
+* The loops are broken at DC: 1 TH inductors hold the summing nodes at vsum and the outputs at
+* vcm, so the operating point is the track state's. The CMFB is held in c2 (Cr joined to Cs, the
+* larger sensing ratio: its averaged equivalent for the loop's dynamics). Charge-held nodes get
+* their DC through 1 TH inductors, open in AC: ctrl at vbr (the SC CMFB's settled state with the
+* outputs at vcm), and the boosted gates (cdn's hold, the ota's c2 switches) at node + 0.85 vdda.
+* Also prints gain_margin_db, t0db (loop gain at 100 Hz), dc_gain_db (A0) and cm_t1m (the CM loop's
+* gain at 1 MHz; below ~100 kHz off-switch leakage, not the SC refresh, holds ctrl in this AC view).
+* The DC inductors reach internal nets by name (xota.ctrl/vbr/gop/gon, xcdn.ghd_p/ghd_n).
+
+.param vb = {0.8 + 0.85*vdd}
+
+vdd vdda 0 {vdd}
+* bias: 20 uA sunk from ib as bias does; preamp's two 10 uA
+iib ib 0 20u
+iipre ib_pre 0 10u
+iitrim ib_trim 0 10u
+* references: vcm through the bias divider's ~25 kohm (10 pF there), vsum buffered (~100 ohm)
+vcms vcms 0 0.8
+rcm vcms vcm 25k
+ccm vcm 0 10p
+vsums vsums 0 0.25
+rsum vsums vsum 100
+vrp vrps 0 1.3
+vrn vrns 0 0.3
+rrp vrps vrefp 50
+rrn vrns vrefn 50
+* inputs at the common mode through the 1 kohm source (their switches are open)
+vin vins 0 0.8
+rinp vins vinp 1k
+rinn vins vinn 1k
+
+* phase lines at their accumulate levels through 1 kohm
+vhi hi 0 {vdd}
+rh1 hi hold 1k
+rh2 hi as 1k
+rh3 hi rst_b 1k
+rh4 hi trk_b 1k
+rh5 hi sh_b 1k
+rh6 hi tc1_b 1k
+rh7 hi top_b 1k
+rh8 hi ax_b 1k
+rh9 hi c2 1k
+rh10 hi c1_b 1k
+rh11 hi c2r_b 1k
+rl1 0 hold_b 1k
+rl2 0 as_b 1k
+rl3 0 rst 1k
+rl4 0 trk 1k
+rl5 0 sh 1k
+rl6 0 tc1 1k
+rl7 0 top 1k
+rl8 0 ax 1k
+rl9 0 c2_b 1k
+rl10 0 c1 1k
+rl11 0 pd 1k
+rl12 0 c2r 1k
+* preamp controls: cal low, code 15 (t4 = 0, t3..t0 = 1)
+rp1 0 cal 1k
+rp2 hi cal_b 1k
+rp3 hi t0 1k
+rp4 hi t1 1k
+rp5 hi t2 1k
+rp6 hi t3 1k
+rp7 0 t4 1k
+rp8 0 t0_b 1k
+rp9 0 t1_b 1k
+rp10 0 t2_b 1k
+rp11 0 t3_b 1k
+rp12 hi t4_b 1k
+
+xota sump sumn oap oan vcm ib c1 c1_b c2 c2_b pd vdda 0 ota
+* probes: vz in series (+ on the network side), iz into the network side
+vzp outp oap dc 0 ac 0.5
+vzn outn oan dc 0 ac -0.5
+izp 0 outp dc 0 ac 0
+izn 0 outn dc 0 ac 0
+xcdn vinp vinn vrefp vrefn vcm vsum sump sumn outp outn rst rst_b trk trk_b sh sh_b
++ tc1 tc1_b top top_b c2r c2r_b as as_b ax ax_b hold hold_b vdda 0 cdn
+xpre outp outn pop pon vcm cal cal_b t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b ib_pre ib_trim pd
++ vdda 0 preamp
+
+* DC only: summing nodes at vsum, outputs at vcm
+lsp sump vsum 1T
+lsn sumn vsum 1T
+lop outp vcm 1T
+lon outn vcm 1T
+* DC only: charge-held nodes (see the title comment)
+vbst vbst 0 {vb}
+lct xota.ctrl xota.vbr 1T
+lgp xota.gop vbst 1T
+lgn xota.gon vbst 1T
+lhp xcdn.ghd_p vbst 1T
+lhn xcdn.ghd_n vbst 1T
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(oap) v(oan) v(sump) v(sumn) v(xota.ctrl) i(vzp) i(vzn)
+ac dec 20 100 10G
+* run 1: DM voltage injection
+let vb_dm = v(outp) - v(outn)
+let va_dm = v(oap) - v(oan)
+let tv = -va_dm / vb_dm
+let a_ol = -va_dm / (v(sump) - v(sumn))
+let gmp = @m.xota.xm11a.msky130_fd_pr__pfet_01v8[gm]
+* run 2: DM current injection
+alter @vzp[acmag] = 0
+alter @vzn[acmag] = 0
+alter @izp[acmag] = 0.5
+alter @izn[acmag] = -0.5
+ac dec 20 100 10G
+let idrv = i(vzp) - i(vzn)
+let ti = idrv / (1 - idrv)
+* run 3: CM current injection, 0.5 A into each output
+alter @izn[acmag] = 0.5
+ac dec 20 100 10G
+let gmq = ac1.gmp
+let icm = gmq * v(xota.ctrl)
+let tcm = icm / (0.5 - icm)
+let ff = frequency
+* DM loop gain
+let t = (ac1.tv * ac2.ti - 1) / (ac1.tv + ac2.ti + 2)
+let tmag = db(t)
+let tph = cph(t) * 180 / pi
+meas ac ugf when tmag=0 fall=1
+meas ac phugf find tph when tmag=0 fall=1
+let pm_deg = 180 + phugf
+let ugf_mhz = ugf / 1e6
+let t0db = tmag[0]
+meas ac tm180 find tmag when tph=-180 cross=1
+let gain_margin_db = -tm180
+let amag = db(ac1.a_ol)
+let dc_gain_db = amag[0]
+* CM loop gain
+let cmag = db(tcm)
+let cph_deg = cph(tcm) * 180 / pi
+meas ac cm_ugf when cmag=0 fall=1
+meas ac cm_ph find cph_deg when cmag=0 fall=1
+let cm_pm_deg = 180 + cm_ph
+let cm_ugf_mhz = cm_ugf / 1e6
+meas ac cm_t1m find cmag at=1e6
+print pm_deg ugf_mhz gain_margin_db t0db dc_gain_db cm_pm_deg cm_ugf_mhz cm_t1m
+.endc
+.end

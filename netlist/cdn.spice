@@ -1,0 +1,193 @@
+* cdn: Gaydiv's reference-sampling and charge-division network (both sides), hand-written.
+*
+* Each side holds three unit capacitors Cu = 0.5 pF (cap_mim_m3_1, top plate c0, bottom c1):
+*   CA  accumulation cap: top on the summing node, bottom on the input in track and on the opamp
+*       output (hold) in conversion: a flip-around sample, r0 = vin.
+*   C1  charged to the reference in track (bottom to vrefp or vrefn, top to vcm); halves its charge
+*       with C2 at every division (bottoms joined, tops at vcm).
+*   C2  empty in track; after each division its charge goes into CA: top to a summing node, bottom
+*       to vsum. Straight (as: C2p top to sump) adds +Vref/2^k to r = outp - outn; crossed (ax) takes
+*       it away. sgn = 1 (r > 0) selects ax (design review R1).
+* Division is bottom-plate (review R8): the top switches (tc1, top) open a gap before the share
+* switch (sh), so the share switch's channel charge cannot reach the charge that moves. Equal
+* bottom-plate parasitics on C1 and C2 cancel in the ratio; an unequal one does not.
+* C2 ends each accumulation with both plates at the summing level (review R3).
+*
+* Ports (in order; logic lines vss..vdda, `_b` the complement):
+*   vinp vinn     in   analog input, 0.30..1.30 V, through the source impedance
+*   vrefp vrefn   in   1.30 V / 0.30 V reference
+*   vcm           in   0.80 V (bias); vsum in 0.25 V summing level (bias)
+*   sump sumn     io   summing nodes = the opamp's inputs
+*   outp outn     in   the opamp's outputs (CA's bottoms join them through hold)
+*   rst           in   summing nodes to vsum; opens first at the sampling instant
+*   trk           in   input switches, C1 to the reference, output short; opens after rst
+*   sh            in   C1 and C2 bottoms joined (division)
+*   tc1           in   C1 top to vcm (track and division)
+*   top           in   C2 top to vcm (division only)
+*   c2r           in   C2 bottom to vcm while C2's top floats, after an accumulation and before the
+*                      top and share switches close
+*   as ax         in   C2 into CA, straight or crossed (as is also C2's empty state in track)
+*   hold          in   CA's bottom to the opamp's output
+*   vdda vss
+* tc1 is a line the plan did not list: C1's top must be at vcm in track while C2's top is on the
+* summing node, so the two tops need separate lines. c2r is another (failure F10): an accumulation
+* leaves C2's bottom, and its parasitic capacitance, at vsum; joined to C1's bottom, that charge
+* pulled the shared node's common mode down 18 mV a division, and C2's top then carried it into
+* the summing nodes (+120 mV over a conversion). Lifting C2's bottom to vcm with its top floating
+* moves no differential charge and leaves no common-mode charge.
+* Budget (architecture section 5): Cu 0.5 pF (kT/C 130 uV); division error <= 0.15 %; each step
+* settles in 25 ns with the opamp. Benches: step_settle (settle, step sign, division ratio),
+* switch_ron (every class over its node range), adc (codes).
+*
+* Switch classes (review R2; docs/interfaces.md): nodes at or below 0.45 V (summing nodes, vsum,
+* vrefn) use nfets alone, since a pfet there has Vsg < |Vth| (about 1 V) and adds only charge; nodes
+* at 1.30 V (vrefp) use a pfet alone (an nfet has Vgs 0.3..0.7 V there); nodes in the band use an
+* nfet with a boosted gate from cdn_boost: tracking its own node (input, hold) or vcm (tops, share,
+* output short), so that its Vgs is about 0.9 x vdda and never above vdda.
+
+.subckt cdn vinp vinn vrefp vrefn vcm vsum sump sumn outp outn rst rst_b trk trk_b sh sh_b
++ tc1 tc1_b top top_b c2r c2r_b as as_b ax ax_b hold hold_b vdda vss
+
+* ---- unit capacitors: 15.8 x 15.8 um MIM = 0.50 pF (2 fF/um2); all six per side equal ----------
+xcap sump ap sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcan sumn an sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xc1p c1tp c1bp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xc1n c1tn c1bn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xc2p c2tp c2bp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xc2n c2tn c2bn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* ---- boosted gates (cdn_boost): gate = reference node + ~0.88 vdda while the phase is high ---------
+* Those lifted from vcm use a 50 fF capacitor (cw=5): their switches are small, and each turn-on
+* takes its charge from vcm
+xbinp vinp gin_p trk trk_b vdda vss cdn_boost
+xbinn vinn gin_n trk trk_b vdda vss cdn_boost
+xbhdp outp ghd_p hold hold_b vdda vss cdn_boost
+xbhdn outn ghd_n hold hold_b vdda vss cdn_boost
+xbtc1 vcm gtc1 tc1 tc1_b vdda vss cdn_boost cw=5
+xbtop vcm gtop top top_b vdda vss cdn_boost cw=5
+xbsh vcm gsh sh sh_b vdda vss cdn_boost cw=5
+xbos vcm gos trk trk_b vdda vss cdn_boost cw=5
+xbrp c2bp grs_p c2r c2r_b vdda vss cdn_boost
+xbrn c2bn grs_n c2r c2r_b vdda vss cdn_boost
+
+* ---- sampling: summing nodes to vsum (opens first), input onto CA ----------------------------------
+* rst: W 2 um at Vgs >= 1.37 V (ss_cold, node 0.25 V): ~400 ohm, tau 0.2 ns with 0.5 pF
+xmrp sump rst vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrn sumn rst vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input: W 4 um, boosted: ~300 ohm at tt, ~800 ohm at 1.3 V ss_cold; with 1 kohm source, tau < 1.2 ns
+xminp vinp gin_p ap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xminn vinn gin_n an vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- flip-around: CA's bottom to the output in conversion, outputs shorted in track --------------
+* hold: W 4 um boosted, in series with CA in the loop: 300 ohm x 0.5 pF = 0.15 ns, far above the
+* loop's crossover
+xmhp outp ghd_p ap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmhn outn ghd_n an vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output short in track: W 2 um, gate boosted from vcm; the outputs sit near vcm there, and the short
+* keeps the open-loop opamp from railing before the flip
+xmos outp gos outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- reference sampling onto C1 ------------------------------------------------------------------
+* The charge these switches leave on C1's bottom node as they open is shared in every division, and
+* it differs between sides (a pfet at 1.30 V, an nfet at 0.30 V): a reference gain error of 0.4% with
+* W 4 / 2 um (scratch run, tt, 2026-12-24). Hence the least widths that settle in track (100 ns):
+* vrefp 1.30 V: pfet alone, W 1 um, Vsg 1.30 V (ss_cold |Vth| 1.10 V): ~12 kohm, tau 7 ns
+xmrfp vrefp trk_b c1bp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vrefn 0.30 V: nfet alone, W 0.5 um, Vgs >= 1.32 V: ~3 kohm
+xmrfn vrefn trk c1bn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ---- tops to vcm: C1 in track and division (tc1), C2 in division (top) ---------------------------
+* W 1 um boosted from vcm: ~1 kohm, tau 0.5 ns; small so that its channel charge (~1 fF x Vov) is
+* small, and equal on both sides (CM)
+xmt1p c1tp gtc1 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt1n c1tn gtc1 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2p c2tp gtop vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2n c2tn gtop vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- share switch: C1 and C2 bottoms joined -----------------------------------------------------
+* W 0.84 um boosted from vcm: ~1.5 kohm into C/2 = 0.25 pF, tau 0.4 ns against 5 ns (budget).
+* Sized small, not for least Ron: its channel charge (~1 fF x Vov) depends on the node voltage,
+* which differs between sides (review R8). No dummy half-switches: driven at vdda levels while the
+* switch's gate is boosted, they injected unequal charge on the two sides and made the first step
+* worse (scratch run, tt, 2026-12-24: r1 error 1.95 mV with them, 1.65 mV without).
+xmshp c1bp gsh c2bp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmshn c1bn gsh c2bn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ---- balance: each bottom node carries the other's switch junctions, held off ------------------
+* The division ratio is C2/(C1 + C2) of the bottom nodes' whole capacitance; a junction on one node
+* and not the other is a ratio error . C1b gets two off nfets like
+* C2b's vsum switches; C2b gets an off copy of C1b's reference switch.
+xmq1p c1bp vss vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq2p c1bp vss vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq1n c1bn vss vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq2n c1bn vss vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqrp vrefp vdda c2bp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqrn vrefn vss c2bn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ---- accumulation: C2 top to a summing node, C2 bottom to vsum -----------------------------------
+* tops: nodes at the summing level (0.25 V) once on: nfet W 2 um, Vgs >= 1.37 V, ~400 ohm
+xmasp c2tp as sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmasn c2tn as sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmaxp c2tp ax sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmaxn c2tn ax sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bottoms to vsum on either sign: two nfets W 2 um in parallel, one on as and one on ax
+xmbsp c2bp as vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbxp c2bp ax vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbsn c2bn as vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbxn c2bn ax vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- C2's bottom to vcm before a division (c2r), with C2's top floating --------------------------
+* W 1 um, gate boosted from the bottom node itself, which rises from vsum to vcm (tracking, so Vgs
+* stays 0.88 vdda): ~1 kohm into C2's bottom parasitic, done in a gap
+xmrsp c2bp grs_p vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrsn c2bn grs_n vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* C1's bottom carries an off copy of it, so that both bottom nodes keep equal junctions
+xmq3p c1bp vss vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq3n c1bn vss vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- estimated wire loads (removed once drawn) -------------------------------------------------
+* MIM bottom plate (metal3) to substrate: about 10% of the 0.50 pF cap, on each c1 terminal, equal on
+* C1 and C2 so that it cancels in the division ratio
+cpap ap vss 50f
+cpan an vss 50f
+cp1p c1bp vss 50f
+cp1n c1bn vss 50f
+cp2p c2bp vss 50f
+cp2n c2bn vss 50f
+* summing nodes: CA and C2 top plates' fringe and about 100 um of metal to the opamp: 10 fF
+cpsp sump vss 10f
+cpsn sumn vss 10f
+* C1 and C2 top nodes: plate fringe and 30 um of metal: 5 fF
+cpt1p c1tp vss 5f
+cpt1n c1tn vss 5f
+cpt2p c2tp vss 5f
+cpt2n c2tn vss 5f
+.ends cdn
+
+* cdn_boost: a gate booster for one nfet switch (or several on one node).
+* While `on` is high, g = ref + vdda x Cb/(Cb + Cg): the switch sees Vgs of about 0.88 vdda at any
+* node voltage, and no device sees more than vdda across its oxide in a formed channel.
+* Off (on low): Cb charges to vdda (bt to vdda through mpc, bb to vss through mnc); g held at vss.
+* On: mx1 pulls x (mp2's gate) to bb, mp2 joins bt to g, mb puts bb on ref, so bt = ref + vdda.
+* The pfets' n-well is bt, always the highest node of the cell.
+.subckt cdn_boost ref g on on_b vdda vss cw=7.07
+* Cb: cw x cw um MIM; 7.07 um = 100 fF, about 8 x a 4 um switch's gate plus this cell's drains
+xcb bt bb sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
+* charge Cb in off: bottom to vss, top to vdda (mpc on while g is low)
+xmnc bb on_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmpc vdda g bt bt sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* hold g at vss in off; mg1 (gate vdda) keeps mg2's Vds at most vdda - Vth when g is boosted
+xmg1 g vdda ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmg2 ng on_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* join bt to g in on: W 1.5 um charges the switch gate in well under 1 ns
+xmp2 g x bt bt sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* mp2's gate: at bt in off (mpx, on while g is low), at bb in on (mx1 starts it, mx3 holds it)
+xmpx x g bt bt sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmx1 x on bb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmx3 x g bb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* bb onto the reference node once g is high: W 1 um
+xmb bb g ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- estimated wire loads (removed once drawn) ----
+* Cb's bottom plate to substrate, 10% of Cb
+cpbb bb vss {0.2e-15*cw*cw}
+.ends cdn_boost

@@ -1,0 +1,237 @@
+* clkgen: Gaydiv's clock buffer, non-overlapping phases, sign capture and line drivers, hand-written.
+*
+* From the 10 MHz clock and the controller's levels (set at the rising edge) it makes every phase
+* line of the network, the CMFB phases, the latch strobe, and captures the latch decision as sgn.
+* Timing (docs/interfaces.md, architecture section 3); g is one gap, a delay stage of ~1.5..3 ns:
+*   rst   = trk, rising a gap late              (opens at trk's fall: the sampling instant)
+*   trkp  = trk delayed a gap                   (input, reference and output-short switches)
+*   hold  = conv, rising 2 gaps late            (after trkp has opened)
+*   c2r   = conv and clk high, from rise + g to rise + 2g          (C2's bottom to vcm, top floating)
+*   top   = conv and clk high, from rise + 3g to the fall          (C2's top to vcm)
+*   tc1   = top or trkp                          (C1's top to vcm)
+*   sh    = conv and clk high, from rise + 4g to fall + g          (bottoms joined)
+*   strobe= clk low                              (latch evaluates at the fall)
+*   sgn   = latch q, taken by a flip-flop at fall + 3g, held a cycle
+*   as    = rst, or conv, clk low and sgn = 0, from fall + 5g to the rise
+*   ax    = conv, clk low and sgn = 1, from fall + 5g to the rise   (review R1: sgn = 1 crossed)
+*   c1/c2 = clk high / low, each less a gap at its start (SC CMFB)
+* pd high gates the clock at the input (nothing switches on vdda), forces every phase low and
+* holds sgn's flip-flop static; pd_a/pd_a_b carry it to the analog blocks.
+*
+* Ports (in order; all logic vss..vdda; the controller's lines arrive from its bridges):
+*   in:  clk pd trk conv cal t0 t1 t2 t3 t4 q q_b bias_ok
+*   out: rst rst_b trkp trkp_b sh sh_b tc1 tc1_b top top_b c2r c2r_b as as_b ax ax_b hold hold_b
+*        c1 c1_b c2 c2_b strobe calp calp_b tp0..tp4 tp0_b..tp4_b sgn rdy pd_a pd_a_b
+*   vdda vss
+* Budget: phase edges <= 1 ns at the switches (boosters included); gaps 1.5..5 ns over corners;
+* <= 100 uA average. Benches: step_settle (phase timing with the network), adc (all of it).
+
+.subckt clkgen clk pd trk conv cal t0 t1 t2 t3 t4 q q_b bias_ok
++ rst rst_b trkp trkp_b sh sh_b tc1 tc1_b top top_b c2r c2r_b as as_b ax ax_b hold hold_b
++ c1 c1_b c2 c2_b strobe calp calp_b tp0 tp1 tp2 tp3 tp4 tp0_b tp1_b tp2_b tp3_b tp4_b
++ sgn rdy pd_a pd_a_b vdda vss
+
+* ---- inputs: buffer, and gate the clock with pd ---------------------------------------------------
+xipd pd pdb vdda vss clkgen_inv
+xipd2 pdb pdi vdda vss clkgen_inv
+* ck = clk and not pd
+xck1 clk pdb ckn vdda vss clkgen_nand2
+xck2 ckn ck vdda vss clkgen_inv
+xtr1 trk trn vdda vss clkgen_inv
+xtr2 trn tri vdda vss clkgen_inv
+xcv1 conv cvn vdda vss clkgen_inv
+xcv2 cvn cvi vdda vss clkgen_inv
+
+* ---- delay taps of the gated clock: one gap each ------------------------------------------------
+xdc1 ck ckd1 vdda vss clkgen_gap
+xdc2 ckd1 ckd2 vdda vss clkgen_gap
+xdc3 ckd2 ckd3 vdda vss clkgen_gap
+xdc4 ckd3 ckd4 vdda vss clkgen_gap
+xdc5 ckd4 ckd5 vdda vss clkgen_gap
+* trk delayed one and two gaps
+xdt1 tri trd1 vdda vss clkgen_gap
+xdt2 trd1 trd2 vdda vss clkgen_gap
+
+* ---- track lines -----------------------------------------------------------------------------------
+* rst = trk and trk_d1 (and not pd): falls with trk, rises a gap after it
+xrs1 tri trd1 pdb rstn vdda vss clkgen_nand3
+xrs2 rstn rsti vdda vss clkgen_inv
+xrsd rsti rst rst_b vdda vss clkgen_drv
+* trkp = trk_d1 and not pd
+xtp1 trd1 pdb trpn vdda vss clkgen_nand2
+xtp2 trpn trpi vdda vss clkgen_inv
+xtpd trpi trkp trkp_b vdda vss clkgen_drv
+* hold = conv and not trk_d2 (and not pd): closes two gaps after trk falls, opens with conv
+xho0 trd2 trd2n vdda vss clkgen_inv
+xho1 cvi trd2n pdb hon vdda vss clkgen_nand3
+xho2 hon hoi vdda vss clkgen_inv
+xhod hoi hold hold_b vdda vss clkgen_drv
+
+* ---- division window -------------------------------------------------------------------------------
+* c2r = conv and ck_d1 and not ck_d2: from rise + g to rise + 2g (after as/ax open at the rise)
+xrc0 ckd2 ckd2n vdda vss clkgen_inv
+xrc1 cvi ckd1 ckd2n rcn vdda vss clkgen_nand3
+xrc2 rcn rci vdda vss clkgen_inv
+xrcd rci c2r c2r_b vdda vss clkgen_drv
+* top = conv and ck and ck_d3: from rise + 3g to the fall (a gap after c2r opens)
+xto1 cvi ck ckd3 topn vdda vss clkgen_nand3
+xto2 topn topi vdda vss clkgen_inv
+xtod topi top top_b vdda vss clkgen_drv
+* tc1 = top or trkp
+xtc1 topn trpn tc1i vdda vss clkgen_nand2
+xtcd tc1i tc1 tc1_b vdda vss clkgen_drv
+* sh = conv and ck_d1 and ck_d4: from rise + 4g to fall + g
+xsh1 cvi ckd1 ckd4 shn vdda vss clkgen_nand3
+xsh2 shn shi vdda vss clkgen_inv
+xshd shi sh sh_b vdda vss clkgen_drv
+
+* ---- comparator: strobe in clk low, sign captured at fall + 3g -------------------------------------
+* strobe = not ck and not pd (ck is already low in pd, so pd is added)
+xst1 ck pdi stn vdda vss clkgen_nor2
+xst2 stn sti vdda vss clkgen_inv
+xst3 sti strobe vdda vss clkgen_inv_x4
+* capture clock: rises at ck_d3's fall
+xcp1 ckd3 capc vdda vss clkgen_inv
+xff q capc sgni vdda vss clkgen_dff
+* q_b loads the latch's other side like q does, so that its two outputs see equal loads
+xqb q_b qbl vdda vss clkgen_inv
+xsg1 sgni sgnn vdda vss clkgen_inv
+xsg2 sgnn sgn vdda vss clkgen_inv
+
+* ---- accumulation: acc = conv and not ck and not ck_d5: from fall + 5g to the rise -----------------
+xac0 ck ckd5 acnr vdda vss clkgen_nor2
+xac1 acnr cvi acn vdda vss clkgen_nand2
+* ax = acc and sgn
+xax1 acn sgnn axi vdda vss clkgen_nor2
+xaxd axi ax ax_b vdda vss clkgen_drv
+* as = (acc and not sgn) or rst: C2 leaves the summing node as the reset opens (sampling instant)
+xas1 acn sgni asa vdda vss clkgen_nor2
+xas2 asa rsti asn vdda vss clkgen_nor2
+xas3 asn asi vdda vss clkgen_inv
+xasd asi as as_b vdda vss clkgen_drv
+
+* ---- SC CMFB phases: c1 = ck and ck_d1, c2 = not ck and not ck_d1 (not pd: ck is low) -----------
+xca1 ck ckd1 c1n vdda vss clkgen_nand2
+xca2 c1n c1i vdda vss clkgen_inv
+xc1d c1i c1 c1_b vdda vss clkgen_drv
+xcb1 ck ckd1 c2o vdda vss clkgen_nor2
+xcb2 c2o pdb c2n vdda vss clkgen_nand2
+xcb3 c2n c2i vdda vss clkgen_inv
+xc2d c2i c2 c2_b vdda vss clkgen_drv
+
+* ---- preamp lines: cal and the trim code, buffered, low in pd --------------------------------------
+xcl1 cal pdb cln vdda vss clkgen_nand2
+xcl2 cln cli vdda vss clkgen_inv
+xcld cli calp calp_b vdda vss clkgen_drv
+xt0a t0 t0n vdda vss clkgen_inv
+xt0b t0n tp0 vdda vss clkgen_inv
+xt0c tp0 tp0_b vdda vss clkgen_inv
+xt1a t1 t1n vdda vss clkgen_inv
+xt1b t1n tp1 vdda vss clkgen_inv
+xt1c tp1 tp1_b vdda vss clkgen_inv
+xt2a t2 t2n vdda vss clkgen_inv
+xt2b t2n tp2 vdda vss clkgen_inv
+xt2c tp2 tp2_b vdda vss clkgen_inv
+xt3a t3 t3n vdda vss clkgen_inv
+xt3b t3n tp3 vdda vss clkgen_inv
+xt3c tp3 tp3_b vdda vss clkgen_inv
+xt4a t4 t4n vdda vss clkgen_inv
+xt4b t4n tp4 vdda vss clkgen_inv
+xt4c tp4 tp4_b vdda vss clkgen_inv
+
+* ---- status and power-down lines ------------------------------------------------------------------
+xrd1 bias_ok rdn vdda vss clkgen_inv
+xrd2 rdn rdy vdda vss clkgen_inv
+xpa1 pdi pd_a_b vdda vss clkgen_inv_x4
+xpa2 pd_a_b pd_a vdda vss clkgen_inv_x4
+.ends clkgen
+
+* ---- the cells of clkgen -------------------------------------------------------------------------
+* Logic at L = 0.15 um; pfets twice the nfets' width for about equal edges (mobility ratio ~2.5).
+
+* inverter, 0.42/0.84 um: drives one or two gate inputs
+.subckt clkgen_inv a y vdda vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends clkgen_inv
+
+* inverter x4, 1.68/3.36 um: the strobe and the power-down lines, which fan out across blocks
+.subckt clkgen_inv_x4 a y vdda vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+.ends clkgen_inv_x4
+
+* line driver: a phase and its complement for a network line. Loads: up to four 2 um switch gates
+* and two booster inputs, ~30 fF; 1/2 um output devices give ~0.3 ns edges (budget 1 ns)
+.subckt clkgen_drv a y y_b vdda vss
+xn1 an a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp1 an a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn2 y an vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 y an vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3 y_b a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp3 y_b a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends clkgen_drv
+
+* one gap: four inverters at L = 1 um (slow on purpose) then one at 0.15 um to restore the edge
+.subckt clkgen_gap a y vdda vss
+xn1 a1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp1 a1 a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 a2 a1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp3 a3 a2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn4 a4 a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp4 a4 a3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn5 y4 a4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp5 y4 a4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn6 y y4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp6 y y4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends clkgen_gap
+
+* nand2: series nfets twice as wide
+.subckt clkgen_nand2 a b y vdda vss
+xna y a m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnb m b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpa y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb y b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends clkgen_nand2
+
+* nand3: series nfets three times as wide
+.subckt clkgen_nand3 a b c y vdda vss
+xna y a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xpa y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb y b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpc y c vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends clkgen_nand3
+
+* nor2: series pfets twice as wide as the inverter's
+.subckt clkgen_nor2 a b y vdda vss
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpa m a vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpb y b m vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+.ends clkgen_nor2
+
+* transmission gate, 0.42/0.84 um, for the flip-flop
+.subckt clkgen_tg a y en en_b vdda vss
+xn a en y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp a en_b y vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends clkgen_tg
+
+* rising-edge D flip-flop, static master-slave on transmission gates: q follows d at c's rise
+.subckt clkgen_dff d c q vdda vss
+xci c cb vdda vss clkgen_inv
+xcb cb cc vdda vss clkgen_inv
+* master: transparent while c is low, holds while c is high
+xtma d m1 cb cc vdda vss clkgen_tg
+xima m1 m2 vdda vss clkgen_inv
+xifa m2 m3 vdda vss clkgen_inv
+xtfa m3 m1 cc cb vdda vss clkgen_tg
+* slave: transparent while c is high, holds while c is low
+xtsl m2 s1 cc cb vdda vss clkgen_tg
+xisl s1 q vdda vss clkgen_inv
+xifs q s3 vdda vss clkgen_inv
+xtfs s3 s1 cb cc vdda vss clkgen_tg
+.ends clkgen_dff

@@ -1,0 +1,40 @@
+* gaydiv: the analog top of the Gaydiv ADC macro, hand-written. Not a listed cell: benches include
+* this file, and signoff supplies the six leaf blocks it joins.
+*
+* Ports (in order):
+*   vinp vinn     in   differential input, common mode 0.80 V, +-1 V differential span
+*   vrefp vrefn   in   1.30 V / 0.30 V reference (from the bench)
+*   clk           in   10 MHz clock, vss..vdda
+*   pd            in   power-down, high: nothing draws from vdda
+*   trk conv cal  in   the controller's sequence lines (rtl/gaydiv_ctrl.sv), vss..vdda
+*   t0..t4        in   the controller's trim code
+*   sgn           out  the comparator's decision, captured after each strobe
+*   rdy           out  bias_ok, buffered
+*   vdda vss
+* Signal path: cdn (sampling, division, accumulation) -> ota (accumulator) -> preamp -> latch ->
+* clkgen (sgn, phases) -> controller; bias feeds the opamp, the preamp and the trim, and makes vcm
+* and vsum. docs/interfaces.md has every line's timing and polarity.
+
+.subckt gaydiv vinp vinn vrefp vrefn clk pd trk conv cal t0 t1 t2 t3 t4 sgn rdy vdda vss
+xcdn vinp vinn vrefp vrefn vcm vsum sump sumn outp outn rst rst_b trkp trkp_b sh sh_b
++ tc1 tc1_b top top_b c2r c2r_b as as_b ax ax_b hold hold_b vdda vss cdn
+xota sump sumn outp outn vcm ib_ota c1 c1_b c2 c2_b pd_a vdda vss ota
+xpre outp outn pop pon vcm calp calp_b tp0 tp1 tp2 tp3 tp4 tp0_b tp1_b tp2_b tp3_b tp4_b
++ ib_pre ib_trim pd_a vdda vss preamp
+xlat pop pon strobe q q_b vdda vss latch
+xbias pd_a pd_a_b vrefp vrefn vcm vsum ib_ota ib_pre ib_trim bias_ok vdda vss bias
+xcg clk pd trk conv cal t0 t1 t2 t3 t4 q q_b bias_ok rst rst_b trkp trkp_b sh sh_b tc1 tc1_b
++ top top_b c2r c2r_b as as_b ax ax_b hold hold_b c1 c1_b c2 c2_b strobe calp calp_b
++ tp0 tp1 tp2 tp3 tp4 tp0_b tp1_b tp2_b tp3_b tp4_b sgn rdy pd_a pd_a_b vdda vss clkgen
+
+* ---- estimated wire loads (removed once drawn) -------------------------------------------------
+* opamp outputs to the preamp and the network: about 100 um of metal each, 10 fF
+cwop outp vss 10f
+cwon outn vss 10f
+* preamp to latch: 30 um, 3 fF
+cwpp pop vss 3f
+cwpn pon vss 3f
+* vcm and vsum run to every block: about 300 um of metal, 30 fF
+cwvcm vcm vss 30f
+cwvsm vsum vss 30f
+.ends gaydiv

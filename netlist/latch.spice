@@ -1,0 +1,50 @@
+* latch: StrongARM dynamic comparator with a NAND SR latch behind it (Gaydiv)
+* Evaluates while strobe is high (clk low, 50 ns), resets while strobe is low; the SR latch holds
+* the last decision on q/q_b through the reset phase and until the next evaluation ends.
+* Ports (in order):
+*   inp, inn  in   preamp outputs, CM 1.12 V (ss_cold) .. 1.54 V (ff_hot); nfet input pair
+*   strobe    in   logic vss..vdda, ~0.5 ns edges; high = evaluate
+*   q, q_b    out  full logic levels; q = 1 when inp > inn; drive clkgen's sgn capture (~10 fF)
+*   vdda, vss      supply 1.62..1.98 V, ground
+* Budget (architecture sec. 5): 10 mV at the inputs resolved in <= 3 ns at ss_cold (a scratch
+*   transient gave 0.41 ns; not a project bench yet); offset / preamp gain <= 2 mV (input pair 8/0.2 each:
+*   sigma(Vos) ~5 mV, / gain ~15 = 0.35 mV); dynamic current only.
+* Bench: bench/trim_sweep.sp loads the preamp with it; cmp_trim runs it in the trim search.
+.subckt latch inp inn strobe q q_b vdda vss
+
+* ---- tail switch: 4/0.15, the evaluation current (~100 uA peak) ----
+xmt tl strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- input pair: 8/0.2, two instances (own mismatch draws); gm for a fast start at ss_cold ----
+xm1 x1 inp tl vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2 x2 inn tl vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ---- cross-coupled pair: nfet 2/0.15 and pfet 2/0.15, regeneration tau ~C/gm ~ 0.1 ns ----
+* on falls when inp > inn (x1 discharges first)
+xm3 on op x1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4 op on x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 on op vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6 op on vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- reset pfets: 1/0.15, all four internal nodes to vdda while strobe is low ----
+xr1 on strobe vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr2 op strobe vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr3 x1 strobe vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr4 x2 strobe vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- SR latch: two NAND2, active-low set (on) and reset (op); holds while both are high ----
+xns q on q_b vdda vss latch_nand2
+xnr q_b op q vdda vss latch_nand2
+
+* estimated wire loads (removed once drawn)
+* internal nodes on/op: short routes to the NAND gates, ~20 um: 2 fF each
+cwon on vss 2f
+cwop op vss 2f
+* outputs q/q_b: ~100 um route to clkgen's capture flop: 10 fF each
+cwq q vss 10f
+cwqb q_b vss 10f
+.ends latch
+
+* NAND2 for the SR latch: nfet 1/0.15 stacked, pfet 1/0.15 each; drives ~20 fF in < 0.3 ns
+.subckt latch_nand2 y a b vdda vss
+xpa y a vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb y b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna y a nm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb nm b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends latch_nand2

@@ -1,0 +1,158 @@
+# Design failures
+
+One entry a failure: what was seen (figure, corner), the cause, the fix, and the run that showed
+it fixed.
+
+## F1: reference gain error of 0.4% from the reference switches' channel charge (cdn)
+
+- Seen: the network with an ideal opamp (a scratch deck outside the project, tt, 2026-12-24,
+  +200 mV input) gave a first step of -502.1 mV for -500 mV, and every later step 0.4% large too.
+  C1 held 1.0005 V at the sampling instant, but the division left 0.50211 V on each capacitor.
+- Cause: the charge that the reference switches leave on C1's bottom node as they open is part of
+  the charge that every division halves, and the two sides differ (a 4 um pfet at 1.30 V on one
+  side, a 2 um nfet at 0.30 V on the other): about 1.9 fC of differential charge. Bottom-plate
+  ordering cannot help here, since the bottom node is the one whose charge is shared. The
+  share switch's dummy half-switches, driven at vdda levels, added a little more.
+- Fix: reference switches cut to the least widths that settle in track (pfet 1 um, nfet 0.5 um; 7 ns
+  and 2 ns time constants against 100 ns), the share dummies removed, and each bottom node given
+  the other's switch junctions, held off, so that C1 and C2 see equal parasitics.
+- Shown fixed: the same scratch deck gave 0.50034 V after division 1 (0.07%) and r8 within 0.2 mV
+  of its ideal value. step_settle prints the division ratio on the whole circuit.
+
+## F2: bias start-up stuck at ss_cold (bias)
+
+- Seen: bias_start at ss_cold (signoff sim, 2026-12-24): the core sat at pg = ng = 0.58 V with
+  ib_ota 0.36 uA, start_us 3.2 (the window's length).
+- Cause: the start-up device joined pg to ng; at 1.62 V and -40 C the two thresholds add to more
+  than vdda, so pg = ng is a second stable state with no current.
+- Fix: the start-up device's source goes to vss, so it pulls pg down. Shown fixed: bias_start at
+  ss_cold, start_us = 0.094 us (same date).
+
+## F3: bias_ok inverted, then early, then glitching on a supply ramp (bias)
+
+- Seen: the first detector was inverted; the second (a pfet replica on pg) rose at 35% of the final
+  current during start-up and glitched high at vdda about 1.26 V on the ramp.
+- Cause: the first compared two currents of one branch (a 2 um nfet carries 13% less per um than an
+  8 um one), which says nothing about start-up; in the second, pg and ng lead each other during
+  start-up.
+- Fix: a detector judged on ng alone (the nfet copy of the beta multiplier) with units of equal
+  width, and a pull-down while the start-up is active. bias_start prints bias_ok_us: 0.22 / 0.29 /
+  0.20 us at tt / ss_cold / ff_hot (same date); it now rises late (at about 105% of the final current,
+  past a small overshoot), which errs on the safe side.
+
+## F4: slow vsum recovery after an accumulation's charge dump (bias)
+
+- Seen: 72 ns to return within 2 mV (tt) in the first cut; with a 200 kohm load the loop rang
+  (8 mV undershoot, 26 ns tt, 33 ns ss_cold) against 40 ns.
+- Fix: a 20 um error-amplifier pair, L = 0.5 um for its load and sink, and a 150 kohm load:
+  vsum_recover_ns 21 / 23 / 13 ns at tt / ss_cold / ff_hot on bias_start (same date).
+
+## F5: bench meters and measures (bias_start)
+
+- Seen: 0 V current meters alternated +-5% between steps under trapezoidal integration; and a
+  `meas when` with no crossing voided the whole run.
+- Fix: gear integration in that bench; crossings read from the samples, so a reference that never
+  starts prints the window's length (a failing figure), not nothing.
+
+## F6: preamp switches with the kit device's terminals in the wrong order (preamp)
+
+- Seen: trim_sweep at tt: a singular matrix at the preamp's gate node, gmin stepping failed and the
+  trip measure found nothing.
+- Cause: eight switches written as drain-source-gate instead of the kit's drain-gate-source-bulk.
+- Fix: terminals reordered; the next tt run measured.
+
+## F7: preamp gain 10.75 instead of about 17 (preamp)
+
+- Seen: trim_sweep at tt printed a gain of 10.75.
+- Cause: the 0.15 um pair's own output resistance (~105 kohm) in parallel with 65 kohm loads.
+- Fix: 100 kohm loads: gain 13.2 / 15.0 / 12.7 at tt / ss_cold / ff_hot (trim_sweep, 2026-12-24).
+
+## F8: trim step under 2.0 mV at ss_cold (preamp, by estimate)
+
+- Seen: with the DAC unit current of tt (0.282 uA) and the pair's gm at ss_cold, the step came out
+  near 1.88 mV (an estimate from two runs, not a bench figure).
+- Fix: the pfet feeding the trim mirror widened from 16 to 18 um: step 2.09 mV at the centre code at
+  ss_cold (trim_sweep, 2026-12-24).
+
+## F9: trim_sweep slow, and its supply current wrong (trim_sweep)
+
+- Seen: about 3 min a run; idd_ua 164 uA at ff_hot.
+- Cause: `alterparam` with `reset` re-reads the kit's models for every code; and the DC solution
+  left the latch's SR stage at its metastable point, drawing crowbar current from the shared
+  supply.
+- Fix: the code sources changed by `alter`, with windowed sweeps (about 16 s); the latch on its own
+  bench supply (idd_ua 59.5 uA at ff_hot). A `.control` comparison `(a > b)` was read as a
+  redirect; `gt`/`lt` are used.
+
+## F10: summing-node common mode drifting up through a conversion (cdn, bias)
+
+- Seen: adc at tt (signoff sim, 2026-12-24): the summing nodes' common mode rose from 0.267 V in
+  cycle 1 to 0.393 V in cycle 9, eating the opamp's input headroom (design review R3). A scratch
+  copy of step_settle's deck showed the cause step by step: C1 and C2's joined bottom nodes lost
+  about 18 mV of common mode at every division, and the summing nodes gained about 17 mV at every
+  accumulation.
+- Cause: an accumulation leaves C2's bottom plate, with its parasitic capacitance (plate and
+  junctions, ~0.1 C), at vsum; joined to C1's bottom at the next division, that charge pulled the
+  shared node below vcm, and C2's top then carried the difference into the summing nodes. The plan
+  took "both plates at the summing level" to mean no common-mode charge moves; the parasitic breaks
+  that. Second, vcm's 2 x 50 kohm divider sagged 55 mV over a conversion under the boosted switches'
+  charge, and the bottom nodes followed it.
+- Fix: a new line c2r lifts C2's bottom to vcm while its top floats, after each accumulation and
+  before the top and share switches close (no differential charge moves; C2 keeps what it held);
+  top and share now close 3 and 4 gaps after the rise. vcm's divider is 2 x 12.5 kohm (40 uA from
+  the reference, none from vdda) and the vcm-lifted boosters use 50 fF.
+- Shown: the scratch copy of step_settle's deck (tt): vcm holds within 12 mV; the summing nodes rise
+  52 mV over a conversion instead of 121 mV. Still open: a residual common-mode loss of about 6 mV a
+  division at the bottom nodes, most likely switch charge on C2's bottom; adc prints the
+  summing nodes' common mode in cycles 1 and 9.
+
+## F11: opamp tail nearly in triode at ss_cold (ota)
+
+- Seen: 20 mV of Vds - Vdsat on the tail at ss_cold (scratch run, 2026-12-24).
+- Cause: at L = 1 um the pair's |Vth| was 1.15 V and the tail's Vdsat 0.14 V, from a 1.62 V supply
+  with the inputs at 0.25 V.
+- Fix: L = 0.5 um for the pair, the tail and its bias diode; tail 400 um, diode 80 um: 0.19 V of
+  tail margin. ota_headroom at ss_cold: margin_mv 99.5 (signoff sim, 2026-12-24).
+
+## F12: opamp pfet cascode in triode at ff_hot (ota)
+
+- Cause: the first stage's output sat at 0.81 V, too near the cascode's source.
+- Fix: nfet loads 10/0.5 um (output 0.71 V) and 40/0.35 um cascodes: ota_headroom at ff_hot
+  margin_mv 67.9 (same date).
+
+## F13: opamp phase margin 48 deg, then 20 deg with too large a zero resistor (ota)
+
+- Seen: ota_loop at tt: 48 deg (second pole ~105 MHz from the second stage's gate capacitance and
+  150 fF of CMFB capacitors on the outputs); with Rz ~5 kohm, a gain bump past crossover gave 326 MHz
+  and 20 deg at ss_cold.
+- Fix: L 0.5 um loads and second stage, L 0.35 um pfet loads, 20 fF CMFB capacitors, Rz ~2.6 kohm:
+  pm_deg 72.3 / 77.7 / 63.9 at tt / ss_cold / ff_hot (ota_loop, same date).
+
+## F14: opamp CMFB loop margin 44..50 deg (ota)
+
+- Cause: the first stage's common-mode loop (250 kohm resistors into the load gates) resonated with
+  the Miller capacitors.
+- Fix: 50 fF across each common-mode resistor: cm_pm_deg 95.4 / 99.9 / 92.3 (ota_loop, same date).
+
+## F15: headroom bench started with its boosted switches uncharged (ota_headroom)
+
+- Seen: r0 649 mV instead of 990 mV at ss_cold, and margin -74 mV.
+- Cause: the bench held track high from t = 0, so the network's boosters never charged their
+  capacitors (they charge while their phase is low); the wrong common mode then drove the tail into
+  triode. A bench fault, not the network's.
+- Fix: every phase low for the first 40 ns, as after power-down in the ADC.
+
+## F16: CMFB control node undefined at the operating point (ota_loop)
+
+- Seen: the same deck gave different figures with different `save` lines.
+- Fix: a 1 GH inductor stopped the transient ("timestep too small"); an `.ic` on that node serves.
+
+## Open from the opamp's first cut (not failures of a run, budgets missed)
+
+- Input offset sigma about 2.1 mV against the 0.5 mV budget (30 seeds at tt in a scratch deck, not a
+  signoff run): the nfet loads give about 1.9 mV, the pair 1.0 mV. Four times larger loads gave
+  1.37 mV but cut ff_hot's phase margin to 39 deg. This makes the second review's S1 real.
+- Feedback factor 0.27..0.30 against the planned 0.37 (crossover still 134.5 MHz at ss_cold);
+  gain margin 7.3 dB at ss_cold; slew about 143 V/us a side against 150; output common mode off vcm
+  by +19 / -45 / +55 mV at tt / ss_cold / ff_hot; CMFB removes about 25% of a common-mode error a
+  cycle, so from power-down it needs about 1 us to settle, more than R6's 0.7 us.
