@@ -6,7 +6,7 @@ SHELL := /bin/bash
 COSIM := build/cosim/gaydiv_ctrl_cosim.so
 RTL := rtl/gaydiv_ctrl.sv rtl/gaydiv_ctrl_cosim.sv
 
-.PHONY: all cosim adc test clean
+.PHONY: all cosim adc switch_ron test clean
 
 all: cosim
 
@@ -25,6 +25,25 @@ $(COSIM): $(RTL)
 # The whole-circuit conversion at the typical corner: four codes, wake time, power.
 adc: cosim
 	signoff sim signoff/gaydiv.toml adc --corner tt
+
+# Each switch class's on-resistance over its node range (design review R2): the project's own
+# figures, not a locked row, at the slow-cold corner and at the fast-hot corner with a 1.62 V supply.
+switch_ron:
+	signoff sim signoff/gaydiv.toml switch_ron --corner ss_cold
+	signoff sim signoff/gaydiv.toml switch_ron --corner ff_hot --at vdd=1.62
+
+# The project's test command. The measurements are ngspice decks, so there are no measurement
+# scripts of the project's own to test. signoff's verdict decides the exit status (OPEN exits 0,
+# FAIL 1); the pending list is printed whatever it says.
+test: cosim
+	@status=0; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory switch_ron || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

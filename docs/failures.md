@@ -156,3 +156,38 @@ it fixed.
   gain margin 7.3 dB at ss_cold; slew about 143 V/us a side against 150; output common mode off vcm
   by +19 / -45 / +55 mV at tt / ss_cold / ff_hot; CMFB removes about 25% of a common-mode error a
   cycle, so from power-down it needs about 1 us to settle, more than R6's 0.7 us.
+
+## F17: preamp switches open in a DC sweep; booster leakage; slow start (preamp, trim_sweep)
+
+- Seen: trim_sweep at ss_cold failed to find a trip (a boosted switch has no charge in a DC
+  solution, so it is open); with cdn_boost's sizes the preamp's input switches, which stay on from
+  one calibration to the next, lost 52 mV/us of gate drive at ff_hot (subthreshold leakage of the
+  off pfets); a first cure with L = 1 um left the booster stuck half off after turn-off, drawing
+  75..94 uA; and the cal booster starting uncharged left the pair's gates near 0.15 V at ss_cold
+  while trips were measured.
+- Fix: trim_sweep is one short transient per code starting in cal, with the trip the mean of an up
+  and a down crossing; the preamp's booster has mpc 2.52/0.5 and mpx 1.26/0.5 um (same W/L), drooping
+  0.48 mV/us at ff_hot, 0.21 at tt; `.ic` on the pair's gates in the bench. trim_sweep then met
+  trim_range at every corner: 42.07 / 35.07 / 46.95 mV (signoff sim, 2026-12-24).
+- Still open: the input switches' boost must be refreshed within about 1 ms at 85 C; only a
+  calibration refreshes it now (listed: `preamp-boost-refresh`).
+
+## F18: trimmed comparator offset up to 9.6 mV under mismatch (cdn, ota; found by cmp_trim)
+
+- Seen: cmp_trim at tt with 20 seeds (signoff sim, 2026-12-24): offsets after trim of 0.51 to
+  9.59 mV in the first eight seeds, four above the 2 mV row. In each of those, the opamp's output
+  common mode during the search was far from vcm (0.37 V, 0.44 V, 0.60 V, 0.72 V against 0.80 V); in
+  the seeds that passed it was 0.77..0.85 V. The first residue of a conversion also missed its input
+  by 4..25 mV.
+- Cause: in WAKE and CALIBRATE the network holds the summing nodes equal and shorts the outputs. A
+  mismatched opamp then saturates differentially, its class-A output stages fight through the short,
+  and the shorted common mode falls where the switched-capacitor CMFB cannot hold it; the CMFB
+  then carries a wrong state into the conversion. The preamp is calibrated with its gates at vcm but
+  compares at the opamp's common mode, so its offset moves with the difference.
+- Fix: not done (closing mismatch is later work). The track state needs a defined opamp: e.g.
+  unity feedback with a level shift in track (which would also auto-zero the opamp, second review
+  S1), or calibration at the opamp's own output common mode. Listed in signoff/pending under
+  offset_trimmed.
+- A first cut of cmp_trim's measurement mixed a track-state and a conversion-state point and gave
+  gains of -0.2..12.5 against the preamp's ~13: the trip is now read from two conversions' first
+  residues (+6 and -6 mV), which share their settling state.
