@@ -1,7 +1,9 @@
 * step_settle: settling of the flip, the largest division and the largest accumulation of each sign
 *
 * The whole analog top (network, opamp, preamp and latch as its load, clkgen, bias) with the
-* controller's lines played by the bench (trk, conv; cal low, trim code 16) through 200 ohm.
+* controller's lines played by the bench (trk, conv, cal; trim code 16) through 200 ohm. As after a
+* wake-up, cal is high for 200 ns in track: the preamp's input switches charge their boosters while
+* cal is high, and stay open without it (failure F19).
 * Conversion A samples +200 mV (r0 > 0: the first accumulation is crossed, -0.5 V), conversion B
 * -200 mV (straight, +0.5 V). Each step's settling time is from the phase's start to the last time
 * the residue (or, for the division, C2's differential voltage) is more than LSB/4 = 1.95 mV from its
@@ -27,7 +29,7 @@ vtrk trk0 0 pwl(0 0 20n 0 20.5n {vccd} 1026n {vccd} 1026.3n 0 1926n 0 1926.3n {v
 rtrk trk0 trk 200
 vconv conv0 0 pwl(0 0 1026n 0 1026.3n {vccd} 1926n {vccd} 1926.3n 0 2026n 0 2026.3n {vccd})
 rconv conv0 conv 200
-vcal cal0 0 0
+vcal cal0 0 pwl(0 0 300n 0 300.3n {vccd} 500n {vccd} 500.3n 0)
 rcal cal0 cal 200
 vt4 t40 0 {vccd}
 rt4 t40 t4 200

@@ -69,7 +69,7 @@ xh3 nh3 on_b vdda 0 sw_high
 
 * the idle network (all phases low), for its file
 xidle nt3 nt3 nh2 nl2 vcm nl1 is1 is2 io1 io2 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda
-+ 0 vdda vdda 0 cdn
++ 0 vdda 0 vdda vdda 0 cdn
 cis1 is1 0 1f
 cis2 is2 0 1f
 cio1 io1 0 1f

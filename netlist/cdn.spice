@@ -91,8 +91,9 @@ xmos outp gos outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * The charge these switches leave on C1's bottom node as they open is shared in every division, and
 * it differs between sides (a pfet at 1.30 V, an nfet at 0.30 V): a reference gain error of 0.4% with
 * W 4 / 2 um (scratch run, tt, 2026-12-24). Hence the least widths that settle in track (100 ns):
-* vrefp 1.30 V: pfet alone, W 1 um, Vsg 1.30 V (ss_cold |Vth| 1.10 V): ~12 kohm, tau 7 ns
-xmrfp vrefp trk_b c1bp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vrefp 1.30 V: pfet alone, W 1 um, L 0.18 um (leakage, F20), Vsg 1.30 V (ss_cold |Vth| 1.10 V):
+* ~14 kohm, tau 8 ns
+xmrfp vrefp trk_b c1bp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vrefn 0.30 V: nfet alone, W 0.5 um, Vgs >= 1.32 V: ~3 kohm
 xmrfn vrefn trk c1bn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
@@ -121,7 +122,7 @@ xmq1p c1bp vss vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xmq2p c1bp vss vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmq1n c1bn vss vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmq2n c1bn vss vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmqrp vrefp vdda c2bp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqrp vrefp vdda c2bp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmqrn vrefn vss c2bn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ---- accumulation: C2 top to a summing node, C2 bottom to vsum -----------------------------------
@@ -169,20 +170,21 @@ cpt2n c2tn vss 5f
 * node voltage, and no device sees more than vdda across its oxide in a formed channel.
 * Off (on low): Cb charges to vdda (bt to vdda through mpc, bb to vss through mnc); g held at vss.
 * On: mx1 pulls x (mp2's gate) to bb, mp2 joins bt to g, mb puts bb on ref, so bt = ref + vdda.
-* The pfets' n-well is bt, always the highest node of the cell.
+* The pfets' n-well is bt, always the highest node of the cell. Pfets at L = 0.18 um: at 0.15 um they
+* leak about 40 times as much at ff, 85 C (failure F20).
 .subckt cdn_boost ref g on on_b vdda vss cw=7.07
 * Cb: cw x cw um MIM; 7.07 um = 100 fF, about 8 x a 4 um switch's gate plus this cell's drains
 xcb bt bb sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
 * charge Cb in off: bottom to vss, top to vdda (mpc on while g is low)
 xmnc bb on_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmpc vdda g bt bt sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmpc vdda g bt bt sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * hold g at vss in off; mg1 (gate vdda) keeps mg2's Vds at most vdda - Vth when g is boosted
 xmg1 g vdda ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmg2 ng on_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * join bt to g in on: W 1.5 um charges the switch gate in well under 1 ns
-xmp2 g x bt bt sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmp2 g x bt bt sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * mp2's gate: at bt in off (mpx, on while g is low), at bb in on (mx1 starts it, mx3 holds it)
-xmpx x g bt bt sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpx x g bt bt sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmx1 x on bb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmx3 x g bb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * bb onto the reference node once g is high: W 1 um

@@ -188,6 +188,30 @@ it fixed.
   unity feedback with a level shift in track (which would also auto-zero the opamp, second review
   S1), or calibration at the opamp's own output common mode. Listed in signoff/pending under
   offset_trimmed.
+- The whole run (signoff run, 2026-12-24) gave 27 of 60 seeds above 2 mV (worst 189 mV at ff_hot
+  seed 4). tt seed 4 gave 9.59 mV there; scratch copies of its deck gave 2.16 mV (trim code 13, not 15),
+  both with a 1 ns step and with looser tolerances at the 0.2 ns step. So a seed in this state
+  depends on the solver's numerics, as an ill-defined track state would.
 - A first cut of cmp_trim's measurement mixed a track-state and a conversion-state point and gave
   gains of -0.2..12.5 against the preamp's ~13: the trip is now read from two conversions' first
   residues (+6 and -6 mV), which share their settling state.
+
+## F19: a wrong first decision in step_settle at ss_cold (step_settle)
+
+- Seen: `signoff run` (2026-12-24): at ss_cold the first accumulation of the +200 mV conversion was
+  straight (r1 = +697 mV) instead of crossed, so the settle measure found nothing.
+- Cause: the bench held cal low from t = 0. The preamp's input switches charge their boosters only
+  while cal is high, so they stayed open and the comparator decided on a floating input. The
+  controller always calibrates after a wake-up; the bench did not.
+- Fix: the bench raises cal for 200 ns in track. step_settle at ss_cold: settle_ns 10.34, steps
+  -497.6 / +497.6 mV, division ratio 0.49971 (signoff sim, 2026-12-24).
+
+## F20: power-down current 4.08 uA at ff_hot (clkgen, cdn)
+
+- Seen: `signoff run` (2026-12-24): adc_pd at ff_hot, 4.08 uA against 2 uA. Meters on each block's
+  supply in a scratch copy of that deck: clkgen 2.87 uA, cdn 0.75 uA, the rest below 0.25 uA each.
+- Cause: pfet_01v8 at its least length leaks 57 nA per um of width at ff, 85 C, 1.98 V, against
+  1.4 nA per um at L = 0.18 um and a few pA at 0.25 um (scratch op run, same date); the logic's and
+  the boosters' pfets were at 0.15 um.
+- Fix: every pfet of clkgen, the boosters' pfets and the reference pfet at 0.18 um. adc_pd at
+  ff_hot: current_ua 0.624 (signoff sim, same date).

@@ -9,13 +9,13 @@ hand-written transistors with estimated wire loads, no extracted layout.
 | id | finding | what answers it | test or run | state |
 |---|---|---|---|---|
 | R1 | accumulation sign inverted | sgn = 1 selects the crossed switches (clkgen `ax`); the network's header states delta r(straight) = +Vref/2^k | step_settle prints the signed steps; adc's four codes | shown at tt: step_x_mv -499.0, step_s_mv +499.1 (step_settle, tt, schematic, 2026-12-24) |
-| R2 | TGs dead at mid-rail at ss_cold | switch classes: nfet alone at or below 0.45 V, pfet alone at 1.30 V, boosted nfet (cdn_boost: gate = node + ~0.88 vdda) in the band | switch_ron at ss_cold and at ff_hot with vdd 1.62 | shown: worst 292 ohm (boosted, tracking), 2.4 kohm (boosted from vcm, 0.84 um share switch), 879 ohm (nfet), 3.1 kohm (pfet 4 um; now 1 um) at ss_cold (switch_ron, 2026-12-24) |
-| R3 | summing-node common mode | vsum = 0.25 V with a pfet-input telescopic stage; C2 ends each accumulation with both plates at the summing level | ota_headroom (least margin over a conversion at ss_cold); adc prints the summing nodes' CM in cycles 1 and 9 | bench built; figures in README |
-| R4 | trim residual and step | midpoint search (half-step while cal is high), step 2.0..3.2 mV | cmp_trim (20 seeds, every corner), trim_sweep | bench built; figures in README |
-| R5 | calibration common mode | cal ties the preamp's gates to vcm through its own switches; WAKE and CALIBRATE hold the network in track (outputs shorted near vcm, CMFB clocked) | cmp_trim runs with ota and cdn; adc and cmp_trim print vcm and the opamp's output CM at the first search trial, and the trim code | bench built; figures in README |
-| R6 | open-loop wake-up | bias_ok from a current detector; the controller leaves WAKE on bias_ok and at least 8 cycles; vcm's divider stays on in power-down | wake at every corner (adc); bias_start with pd release and a slow vdda ramp | bias_start met at all three corners (0.065 / 0.094 / 0.051 us); wake: README |
-| R7 | opamp bandwidth budget | the opamp is budgeted at loop crossover | step_settle (settle), ota_loop (phase margins) | settle 7.3 ns at tt (step_settle, schematic, 2026-12-24); ota_loop: README |
-| R8 | division error compounds | bottom-plate division (tops open a gap before the share switch), a small share switch, equal junctions on C1's and C2's bottom nodes, small reference switches (failure F1) | step_settle prints the division ratio | 0.50003 at tt (step_settle, schematic, 2026-12-24); on the extracted network: not yet (S3) |
+| R2 | TGs dead at mid-rail at ss_cold | switch classes: nfet alone at or below 0.45 V, pfet alone at 1.30 V, boosted nfet (cdn_boost: gate = node + ~0.88 vdda) in the band | switch_ron at ss_cold and at ff_hot with vdd 1.62 | shown: worst 292 ohm (boosted, tracking), 2.4 kohm (boosted from vcm, 0.84 um share switch), 879 ohm (nfet), 3.1 kohm (pfet 4 um; now 1 um) at ss_cold; 313 ohm, 2.1 kohm, 809 ohm, 1.4 kohm at ff_hot with 1.62 V (switch_ron, signoff sim, 2026-12-24). The preamp's boosted switches: 0.25..0.34 kohm (scratch run, ss_cold) |
+| R3 | summing-node common mode | vsum = 0.25 V with a pfet-input telescopic stage; C2 ends each accumulation with both plates at the summing level, and its bottom is lifted to vcm before each division (c2r, failure F10) | ota_headroom (least margin at the swing's extremes over a conversion at ss_cold); adc prints the summing nodes' CM in cycles 1 and 9 | headroom 99.5 mV at ss_cold (row 50); summing CM 0.224 -> 0.255 V (ss_cold), 0.260 -> 0.288 V (tt), 0.296 -> 0.321 V (ff_hot), cycles 1 -> 9 (signoff run, 2026-12-24). Open: the pair leaves saturation for ~3 ns while slewing (-134 mV, ota_headroom's margin_slew_mv) |
+| R4 | trim residual and step | midpoint search (half-step while cal is high), step 2.0..3.2 mV | cmp_trim (20 seeds, every corner), trim_sweep | trim_range met at every corner (35.1..47.0 mV); centre step 2.09..2.76 mV; offset_trimmed missed: 27 of 60 seeds above 2 mV, failure F18 (signoff run, 2026-12-24) |
+| R5 | calibration common mode | cal ties the preamp's gates to vcm through its own boosted switches; WAKE and CALIBRATE hold the network in track (outputs shorted, CMFB clocked) | cmp_trim runs with ota and cdn; adc and cmp_trim print vcm and the opamp's output CM at the first search trial, and the trim code | without mismatch the output CM at the first trial is 0.734 / 0.807 / 0.882 V (ss_cold / tt / ff_hot; adc); with mismatch it falls as low as 0.37 V and the trim misses (F18): the shorted outputs are not a defined state for a mismatched opamp. Open, listed under offset_trimmed |
+| R6 | open-loop wake-up | bias_ok from a current detector; the controller leaves WAKE on bias_ok and at least 8 cycles; vcm's divider stays on in power-down | wake at every corner (adc); bias_start with pd release and a slow vdda ramp | bias_start met at all three corners (0.065 / 0.094 / 0.051 us, bias_start); wake 2.626 us at every corner (adc); both from signoff run, 2026-12-24. Open: the opamp's CMFB needs about 1 us from power-down, more than the 0.7 us budget |
+| R7 | opamp bandwidth budget | the opamp is budgeted at loop crossover | step_settle (settle), ota_loop (phase margins) | settle 6.1 / 7.0 / 11.7 ns at ff_hot / tt / ss_cold (step_settle, signoff sim, 2026-12-24); phase margin 63.9..77.7 deg, CM 92.3..99.9 deg (ota_loop, signoff run, same date) |
+| R8 | division error compounds | bottom-plate division (tops open a gap before the share switch), a small share switch, equal junctions on C1's and C2's bottom nodes, small reference switches (failure F1) | step_settle prints the division ratio | 0.49971..0.49972 at every corner, -0.06% (step_settle, signoff sim, 2026-12-24); on the extracted network: not yet (S3) |
 | R9 | CI time | a time budget for every bench | docs/ci-time.md from the CI run | see docs/ci-time.md |
 
 ## Second review (cases found by reading the plan; nothing was simulated by the reviewer)
