@@ -237,3 +237,8 @@ xisl s1 q vdda vss clkgen_inv
 xifs q s3 vdda vss clkgen_inv
 xtfs s3 s1 cb cc vdda vss clkgen_tg
 .ends clkgen_dff
+
+* ---- estimated wire loads (removed once drawn) -------------------------------------------------
+* None inside the block: its cells sit side by side. The routing of the phase lines from here to the
+* network (about 100..200 um each, 10..20 fF) is not estimated yet: listed in signoff/pending as
+* wireload-phases.

@@ -28,43 +28,46 @@ controller sequences it, and the whole ADC runs inside ngspice through `d_cosim`
 ## Results
 
 Every figure is from the schematic: hand-written transistors with estimated wire loads. No layout is
-extracted yet. "Run" names the command, corner and date that produced the figure.
+extracted yet.
 
-Run A: the whole check, `make test` (`signoff run signoff/gaydiv.toml`), 2026-12-24, 05:39 to 06:31 UTC.
-Run B: `signoff sim signoff/gaydiv.toml BENCH` after the fixes of failures F19 and F20, 2026-12-24,
-06:45 to 07:00 UTC. The final CI run on a clean clone repeats them all.
+Every figure below is from one run. CI's script (`bash .ci/run`, which calls `make test` and with it
+`signoff run signoff/gaydiv.toml`) ran in a clean clone with an empty HOME on 2026-12-24, from 06:51
+to 07:40 UTC, at commit fb20f68. It ended SIGNOFF OPEN: every failing item is on the pending list.
 
-| row | limit | value | corner | from | run |
-|---|---|---|---|---|---|
-| codes_tt: worst code error, -600/-200/+200/+600 mV | <= 1 LSB | 1 LSB (50, 102, 153, 205; run A before F20: 51, 102, 153, 205) | tt | schematic | B |
-| codes: the same at every corner | <= 1 LSB | 1 LSB (ss_cold 50, 102, 153, 205; ff_hot 51, 102, 153, 205) | all | schematic | A |
-| wake: power-down release to first valid code | <= 5 us | 2.626 us | all | schematic | A |
-| wake_stretch | <= 3 us (stretch) | 2.626 us | all | schematic | A |
-| power at 1 MS/s (vdda) | <= 2.2 mW | 0.912 mW | tt | schematic | A, B |
-| pd_current: vdda current in power-down | <= 2 uA | 0.624 uA (4.08 uA before F20) | ff_hot | schematic | B |
-| offset_trimmed, 20 seeds | <= 2 mV | **missed**: 0.01..189 mV, 27 of 60 above 2 mV (F18) | all | schematic | A |
-| offset_untrimmed, 20 seeds | reported | 0.14..781 mV (track-state point, rough; F18) | all | schematic | A |
-| trim_range | >= 30 mV | 35.07 mV | ss_cold (tt 42.07, ff_hot 46.95) | schematic | A |
-| trim_step (mean) | reported | 2.26 / 2.72 / 3.03 mV | ss_cold / tt / ff_hot | schematic | A |
-| phase_margin | >= 55 deg | 63.9 deg | ff_hot (tt 72.3, ss_cold 77.7) | schematic | A |
-| cm_phase_margin | >= 55 deg | 92.3 deg | ff_hot (tt 95.4, ss_cold 99.9) | schematic | A |
-| headroom: least Vds - Vdsat at the swing's extremes | >= 50 mV | 99.5 mV | ss_cold | schematic | A |
-| settle: division and accumulation steps | <= 25 ns | 11.7 ns | ss_cold (tt 7.0, ff_hot 6.1) | schematic | B |
-| bias_start | <= 2 us | 0.094 us | ss_cold (tt 0.065, ff_hot 0.051) | schematic | A |
-| dnl, inl, missing_codes, enob, model_agreement | | not built: the model | | | |
-| ctrl_bench, ctrl_reset, flow_* | | not built: the logic's benches and flow | | | |
+| row | limit | value | corner | from |
+|---|---|---|---|---|
+| codes_tt: worst code error, -600/-200/+200/+600 mV | <= 1 LSB | 1 LSB (50, 102, 153, 205) | tt | schematic |
+| codes: the same at every corner | <= 1 LSB | 1 LSB (ss_cold 50, 102, 153, 205; ff_hot 51, 102, 153, 205) | all | schematic |
+| wake: power-down release to first valid code | <= 5 us | 2.626 us | all | schematic |
+| wake_stretch | <= 3 us (stretch) | 2.626 us | all | schematic |
+| power at 1 MS/s (vdda) | <= 2.2 mW | 0.912 mW (ss_cold 0.534, ff_hot 1.442) | tt | schematic |
+| pd_current: vdda current in power-down | <= 2 uA | 0.624 uA | ff_hot | schematic |
+| offset_trimmed, 20 seeds | <= 2 mV | **missed**: 0.002..209 mV, 28 of 60 above 2 mV (failure F18) | all | schematic |
+| offset_untrimmed, 20 seeds | reported | 0.13..885 mV (a track-state point, rough; F18) | all | schematic |
+| trim_range | >= 30 mV | 35.07 mV | ss_cold (tt 42.07, ff_hot 46.95) | schematic |
+| trim_step (mean) | reported | 2.26 / 2.72 / 3.03 mV | ss_cold / tt / ff_hot | schematic |
+| phase_margin | >= 55 deg | 63.9 deg | ff_hot (tt 72.3, ss_cold 77.7) | schematic |
+| cm_phase_margin | >= 55 deg | 92.3 deg | ff_hot (tt 95.4, ss_cold 99.9) | schematic |
+| headroom: least Vds - Vdsat at the swing's extremes | >= 50 mV | 99.5 mV | ss_cold | schematic |
+| settle: division and accumulation steps | <= 25 ns | 11.7 ns | ss_cold (tt 7.1, ff_hot 6.1) | schematic |
+| bias_start | <= 2 us | 0.094 us | ss_cold (tt 0.065, ff_hot 0.051) | schematic |
+| dnl, inl, missing_codes, enob, model_agreement | | not built: the model | | |
+| ctrl_bench, ctrl_reset, flow_* | | not built: the logic's benches and flow | | |
 
-Other figures from the same runs. Division ratio 0.4997 at every corner (step_settle). Signed steps
-of the first accumulation: -497.6 and +497.6 mV at ss_cold (crossed and straight; design review R1).
-The reference draws 42.8 uA in power-down and in operation through vcm's divider (adc_pd). The
-summing nodes' common mode rises 25 to 31 mV over a conversion (adc). The end codes read one LSB
-outward (gain about 0.4% high). About that much is the divider's 40 uA crossing the bench's 50 ohm
-reference resistors (listed as `reference-load`). Switch on-resistance at ss_cold
-is at most 292 ohm for the boosted tracking switches (switch_ron).
+Other figures from the same run:
+- Division ratio: 0.4997 at every corner (step_settle).
+- Signed steps of the first accumulation: -497.7 and +497.3 mV at tt, crossed and straight (design
+  review R1).
+- Reference current: 42.8 uA through vcm's divider, in power-down as in operation (adc_pd).
+- Summing nodes' common mode over a conversion: 0.222 -> 0.253 V at ss_cold, 0.260 -> 0.284 V at
+  tt, 0.295 -> 0.317 V at ff_hot (adc, cycles 1 and 9).
+- Gain: the end codes read one LSB outward, about 0.4% high. About that much is the divider's 40 uA
+  crossing the bench's 50 ohm reference resistors (listed as `reference-load`).
+- Switch on-resistance (switch_ron): at ss_cold, at most 295 ohm for the boosted tracking switches
+  and 2.4 kohm for the 0.84 um share switch; at ff_hot with 1.62 V, at most 314 ohm and 2.1 kohm.
 
-The figures above are from the check that CI runs (`make test`, which runs `signoff run` on every
-configuration in `signoff/`). Rows not yet met, and parts not built yet, stand in `signoff/pending`
-with their reasons. CI prints that list at the end.
+Rows not yet met, and parts not built yet, stand in `signoff/pending` with their reasons. CI prints
+that list at the end.
 
 ## Commands
 

@@ -19,8 +19,10 @@ run are shorter (adc at tt alone: 8 min 20 s).
 | fault bias_startup_drain | bias_start at 3 corners | | | 6 s | |
 | switch_ron (make test, 2 corners) | 2 | about 10 s | | 20 s | 30 s |
 
-Whole `make test`: 51 min 38 s of wall time (383 CPU-minutes). That is within the issue's 60 minutes
-and well over the plan's 30-minute aim.
+Whole `make test`: 51 min 38 s of wall time (383 CPU-minutes) in that run, which shared the machine
+with a few scratch runs. CI's own script on a clean clone, alone on the machine (`bash .ci/run`,
+2026-12-24, 06:51..07:40 UTC): 44 min 43 s (345 CPU-minutes), of which `make test` was 2683 s. That
+is within the issue's 60 minutes and well over the plan's 30-minute aim.
 
 Why: cmp_trim is 83% of the work. Each of its 60 runs simulates the whole circuit with the
 controller through wake-up, the trim search and two conversions (2.9 us). The plan budgeted 40 s for
