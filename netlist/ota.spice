@@ -175,6 +175,7 @@ cpcf vcm1 vss 10f
 .subckt ota_boost ref g on on_b vdda vss
 * Cb 60 fF (5.5 um square): ~10 x the switch gates and this cell's drains on g
 xcb bt bb sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+* charge Cb in off: 0.5 um devices each charge 60 fF in well under a 50 ns off phase
 xmnc bb on_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmpc vdda g bt bt sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * g to vss in off through two nfets (mg1's gate at vdda limits mg2's Vds)

@@ -40,7 +40,7 @@ xbin inn gsn cal_b cal vdda vss preamp_boost
 xsip inp gsp gp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsin inn gsn gn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cal: both gates to vcm (review R5); one booster from vcm drives both. W 2 um: 0.45..0.59 kohm at
-* 0.8 V over the corners, far below vcm's own ~25 kohm source
+* 0.8 V over the corners, far below vcm's own ~6.3 kohm source
 xbcal vcm gsc cal cal_b vdda vss preamp_boost
 xscp vcm gsc gp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xscn vcm gsc gn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

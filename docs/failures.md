@@ -1,7 +1,8 @@
 # Design failures
 
 One entry a failure: what was seen (figure, corner), the cause, the fix, and the run that showed
-it fixed.
+it fixed. Every figure here comes from the schematic or a scratch deck of it; none is from the model or an
+extracted layout.
 
 ## F1: reference gain error of 0.4% from the reference switches' channel charge (cdn)
 

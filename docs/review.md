@@ -1,7 +1,7 @@
 # Design review: findings and the tests that show them
 
 The plan's review (nine findings, R1..R9) and a second review's cases (S1..S3), each with the test
-or run that shows it, and its state now. Figures name their run; "schematic" means every block as
+or run that shows it, and its state now. Figures name their run. All come from the schematic, none from the model or an extracted layout. "Schematic" means every block as
 hand-written transistors with estimated wire loads, no extracted layout.
 
 ## First review
