@@ -1,4 +1,4 @@
-# Types out the phase-source section of bench/ota_headroom.sp (docs/interfaces.md timing, gap g).
+# Types out the phase-source section of bench/ota_headroom.sp (doc/interfaces.md timing, gap g).
 # Usage: python3 bench/ota_headroom_phases.py > section.txt, then paste it over the section between
 # "phases" and "the circuit" in the deck. Its output in that deck is generated, not hand-written.
 g=2.0; tr=0.3; t0=1000

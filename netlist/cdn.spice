@@ -39,7 +39,7 @@
 * settles in 25 ns with the opamp. Benches: step_settle (settle, step sign, division ratio),
 * switch_ron (every class over its node range), adc (codes).
 *
-* Switch classes (review R2; docs/interfaces.md): nodes at or below 0.45 V (summing nodes, vsum,
+* Switch classes (review R2; doc/interfaces.md): nodes at or below 0.45 V (summing nodes, vsum,
 * vrefn) use nfets alone, since a pfet there has Vsg < |Vth| (about 1 V) and adds only charge; nodes
 * at 1.30 V (vrefp) use a pfet alone (an nfet has Vgs 0.3..0.7 V there); nodes in the band use an
 * nfet with a boosted gate from cdn_boost: tracking its own node (input, hold) or vcm (tops, share,

@@ -2,7 +2,7 @@
 *
 * From the 10 MHz clock and the controller's levels (set at the rising edge) it makes every phase
 * line of the network, the CMFB phases, the latch strobe, and captures the latch decision as sgn.
-* Timing (docs/interfaces.md, architecture section 3); g is one gap, a delay stage of ~1.5..3 ns:
+* Timing (doc/interfaces.md, architecture section 3); g is one gap, a delay stage of ~1.5..3 ns:
 *   rst   = trk, rising a gap late              (opens at trk's fall: the sampling instant)
 *   trkp  = trk delayed a gap                   (input, reference and output-short switches)
 *   hold  = conv, rising 2 gaps late            (after trkp has opened)

@@ -13,7 +13,7 @@
 *   vdda vss
 * Signal path: cdn (sampling, division, accumulation) -> ota (accumulator) -> preamp -> latch ->
 * clkgen (sgn, phases) -> controller; bias feeds the opamp, the preamp and the trim, and makes vcm
-* and vsum. docs/interfaces.md has every line's timing and polarity.
+* and vsum. doc/interfaces.md has every line's timing and polarity.
 
 .subckt gaydiv vinp vinn vrefp vrefn clk pd trk conv cal t0 t1 t2 t3 t4 sgn rdy vdda vss
 xcdn vinp vinn vrefp vrefn vcm vsum sump sumn outp outn rst rst_b trkp trkp_b sh sh_b

@@ -1,7 +1,7 @@
 * preamp: comparator preamplifier with a 5-bit current trim (Gaydiv)
 * An nfet differential pair in weak inversion (gates at 0.8 V CM fit ss_cold, 1.62 V) with
 * res_high_po loads; a binary pfet current DAC steers ~0.32 uA units into outn (t=1) or outp (t=0),
-* adding Vtrim = -(c + cal/2 - 15.5) x step at the input (docs/interfaces.md, Polarity).
+* adding Vtrim = -(c + cal/2 - 15.5) x step at the input (doc/interfaces.md, Polarity).
 * Ports (in order):
 *   inp, inn    in   opamp outputs, 0.30..1.30 V, CM 0.80 V, diff up to +-1 V
 *   outp, outn  out  to the latch, CM at the trip 1.12 V (ss_cold), 1.32 V (tt), 1.54 V (ff_hot);
@@ -75,7 +75,7 @@ xrln vdda outn vss sky130_fd_pr__res_high_po w=0.5 l=154
 xcl outp vdda outn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- tail: ib_pre -> pfet 1:1 -> nfet diode -> 2 x nfet (20 uA) ----
-* pfet diodes W/L = 64: Vsg <= 1.15 V at ss_cold keeps the pin >= 0.45 V (docs/interfaces.md)
+* pfet diodes W/L = 64: Vsg <= 1.15 V at ss_cold keeps the pin >= 0.45 V (doc/interfaces.md)
 xdpp1 ib_pre ib_pre vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdpp2 ib_pre ib_pre vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpp1 ndp ib_pre vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58

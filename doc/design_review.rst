@@ -1,0 +1,163 @@
+Design review
+=============
+
+Every finding of the plan's review (R1..R9), of the second review (S1..S3), of the review of the
+first landing (D1..D12) and of the review of the auto-zero change (A1..A5), with its severity, what
+answers it, and the test or run that covers it. Figures come from the schematic (hand-written
+transistors with estimated wire loads); none comes from the model or an extracted layout. "Open"
+means the fix is not in the landed design; the item then stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 33 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason there is none
+     - test or run that covers it
+   * - R1
+     - accumulation sign inverted: +200 mV reads 255
+     - serious
+     - sgn = 1 selects the crossed switches (clkgen ``ax``)
+     - step_settle prints the signed steps (-497.7 / +497.3 mV, tt); adc's four codes (signoff run, 2026-12-24)
+   * - R2
+     - transmission gates open at mid-rail at ss_cold
+     - serious
+     - switch classes: nfet alone at or below 0.45 V, pfet alone at 1.30 V, boosted nfet in the band
+     - switch_ron at ss_cold and at ff_hot with 1.62 V (make test)
+   * - R3
+     - summing-node common mode unworkable and drifting
+     - serious
+     - vsum 0.25 V with a pfet-input stage; C2's bottom lifted to vcm before each division (F10)
+     - ota_headroom at ss_cold (99.5 mV); adc prints the summing CM in cycles 1 and 9
+   * - R4
+     - trim leaves a full step; step moves with temperature
+     - serious
+     - midpoint search with a half step while cal is high; step 2.0..3.2 mV
+     - trim_sweep (range, step); cmp_trim (offset_trimmed, open: F18)
+   * - R5
+     - calibration short has no defined common mode
+     - serious
+     - cal ties the preamp's gates to vcm; WAKE and CALIBRATE hold the network in track
+     - cmp_trim and adc print vcm and the output CM at the first trial; open with mismatch (F18, D2)
+   * - R6
+     - open-loop wake-up
+     - serious
+     - bias_ok current detector; WAKE ends on bias_ok and at least 8 cycles
+     - bias_start at every corner; adc's wake at every corner (2.626 us)
+   * - R7
+     - opamp bandwidth budgeted at an assumed beta
+     - serious
+     - opamp budgeted at loop crossover
+     - step_settle (settle), ota_loop (phase margins)
+   * - R8
+     - division error compounds x119
+     - serious
+     - bottom-plate division, a small share switch, equal junctions on C1's and C2's bottoms (F1)
+     - step_settle's division ratio (0.4997 at every corner); on the extracted network: open (S3)
+   * - R9
+     - no CI time budget
+     - serious
+     - a time budget for every bench
+     - doc/ci-time.md from CI's run
+   * - S1
+     - the opamp's offset is kept by C2, about 4x at the MSB transition
+     - serious
+     - open: the auto-zeroed opamp is not landed (D1); the model must take each draw's signed offset
+     - ota_offset (not landed); the model's dnl row (not built)
+   * - S2
+     - the controller could miss a power-down and flag garbage as valid
+     - serious
+     - pd forces POWER_DOWN asynchronously; its release passes two flops
+     - ctrl_bench's two pd cases (not built yet)
+   * - S3
+     - no bench on the extracted network (5 fF more on one bottom node is 0.6 LSB of DNL)
+     - serious
+     - open: the network is drawn in part (layout/cdn.tcl), not DRC-clean, LVS not run
+     - cdn's ratio row and the whole-circuit benches on the extracted netlist (not built yet)
+   * - D1
+     - opamp offset integrated by C2: |DNL| 1.06 LSB at 2.1 mV
+     - serious
+     - open: an auto-zero loop exists as work in progress; it nulls the opamp to 0.05 mV (20 seeds, ss_cold and ff_hot) but is not landed
+     - ota_offset (project row, not landed)
+   * - D2
+     - undefined track state: trimmed offset up to 209 mV (F18)
+     - serious
+     - open: the output short goes with the auto-zero loop
+     - offset_trimmed, 20 seeds at every corner
+   * - D3
+     - vcm's divider draws 40 uA from the reference, in power-down too
+     - serious
+     - open: a 5 uA divider off in power-down with a vdda buffer
+     - pd_current summing vdda, vrefp and vrefn; codes
+   * - D4
+     - oxide overstress in switches boosted from vcm (2.43 V, 2.02 V at ff_hot)
+     - serious
+     - open: the short goes; the n-side share switch gets its own booster with a 0.75 vdda lift (Vgs 1.90 V at 0.30 V, scratch run at ff_hot, 2026-12-24)
+     - stress (project row, not built yet)
+   * - D5
+     - cmp_trim takes the preamp's zero crossing, not the latch's trip
+     - serious
+     - open: a comparator bench tracking the trip from the latch's decisions exists as work in progress
+     - offset_trimmed
+   * - D6
+     - the preamp's input boosters are never refreshed
+     - serious
+     - open: the preamp rests on vcm in every track phase (clkgen ``calp = cal or trk``), not landed
+     - adc at ff_hot printing the boosted gate at the first and last conversion (not built yet)
+   * - D7
+     - power-down measured only from a cold start; boosters on in it
+     - minor
+     - open: adc_pd to enter power-down after a wake and a conversion
+     - adc_pd
+   * - D8
+     - ``c2r`` races ``as`` through the controller's delay
+     - minor
+     - open: ``c2r`` gated by ``as`` and ``ax``, and kept whole by the controller's ``smp``; not landed
+     - adc with 3 ns on the controller's lines
+   * - D9
+     - benches not loaded by their next stage
+     - minor
+     - open: real receivers in bias_start, the divider as designed in ota_loop and trim_sweep
+     - bias_start, ota_loop, trim_sweep
+   * - D10
+     - phase lines decoded, not registered
+     - minor
+     - open: every line that drives the analog blocks from a flop (the controller's next change)
+     - ctrl_bench on the flow's netlist (not built yet)
+   * - D11
+     - power-down mid-conversion stops ngspice ("timestep too small")
+     - serious
+     - open: every node a defined level in power-down
+     - a whole-circuit run with pd raised mid-conversion (not built yet)
+   * - D12
+     - a code flagged valid below the supply range
+     - minor
+     - open: bias_ok to wait for vdda of about 1.55 V
+     - bias_start's slow vdda ramp
+   * - A1
+     - a nulling pair has no headroom with its gates at 0.8 V
+     - serious
+     - the work-in-progress loop reaches a small pfet pair through nfet followers (outputs shifted to 0.06..0.34 V)
+     - ota_headroom including the nulling pair; ota_offset at ss_cold (not landed)
+   * - A2
+     - "largest voltage across any terminals" fails every boosted switch
+     - serious
+     - the stress figure is the largest of abs(Vgs), abs(Vgd), abs(Vds) a MOS
+     - stress, with its script's tests (not built yet)
+   * - A3
+     - the MSB decision does not fit cycle 1
+     - serious
+     - open: az and rst open before the rising edge (clkgen, work in progress), and the preamp rests on vcm in track
+     - step_settle's case r0 = +-1 mV after -+50 mV in track (not built yet)
+   * - A4
+     - auto-zero switches boosted from vcm see outputs far from vcm
+     - serious
+     - the work-in-progress loop's switches pass nodes below 0.45 V: plain nfets, no boost
+     - stress with a wake and an over-range conversion (not built yet)
+   * - A5
+     - CI time over 30 minutes on 8 cores
+     - serious
+     - open: cmp_trim is 83% of CI; a comparator bench without the network is the plan's answer
+     - doc/ci-time.md

@@ -86,5 +86,6 @@ Verilator, and the sky130A kit under `$PDK_ROOT`. `signoff`'s last line is the v
 `netlist/`: one block per file (cdn, ota, preamp, latch, bias, clkgen) and the analog top
 `gaydiv.spice`. `bench/`: the ngspice decks. `rtl/`: the controller and its co-simulation wrapper.
 `signoff/`: the configuration, the locked limits and the pending list. `tests/faults/`: planted
-faults, applied only to copies. `docs/`: the block interfaces, the design review table
-(`review.md`), design failures (`failures.md`), and CI time (`ci-time.md`).
+faults, applied only to copies. `layout/`: the script that draws the network (in part so far).
+`doc/`: the block interfaces, the design review table (`design_review.rst`), design failures
+(`failures.md`), and CI time (`ci-time.md`).

@@ -216,3 +216,45 @@ extracted layout.
   the boosters' pfets were at 0.15 um.
 - Fix: every pfet of clkgen, the boosters' pfets and the reference pfet at 0.18 um. adc_pd at
   ff_hot: current_ua 0.624 (signoff sim, same date).
+
+## F21: the auto-zeroed opamp nulled, but the offset bench still misses (cdn, ota; work in progress)
+
+- Seen: a first cut of an auto-zero loop (nfet followers into a small pfet nulling pair, 100 fF
+  storage) and its bench ota_offset (signoff sim, 20 seeds, 2026-12-24): the summing nodes' own
+  difference after eight accumulations was 0.001..0.041 mV at ss_cold and 0.001..0.051 mV at ff_hot,
+  but |r8|/9 was 0.089..2.58 mV and 0.066..5.97 mV against 0.25 mV.
+- Cause: with the divisions running, C2 already carries about 0.3 mV of difference between its two
+  sides when its division ends, and it grows while `top` is closed and C2's bottom floats. It moves
+  with the mismatch draw, and it comes from the network's switches and bottom-node parasitics, not
+  from the opamp. At tt without mismatch, 1.23 mV of that came from the reference switches (C1p's
+  bottom 7.7 mV above C1n's at a 0.8 V reference) and the unequally boosted share switches.
+- Fix: not found yet. The loop is not landed; it waits for the network's share of the residue to
+  be mended. Listed in signoff/pending (`review-s1-opamp-offset`).
+
+## F22: the opamp's output common mode moves with mismatch (ota; work in progress)
+
+- Seen: the same first cut at ff_hot, 20 seeds: the track-state output CM +19..+131 mV off vcm,
+  which lifted the summing nodes to 0.31..0.35 V in conversion.
+- Cause: most likely the small CMFB replica (1.25/0.35 um), not confirmed.
+- Fix: not done. It also decides whether the comparator bench may leave the opamp out.
+
+## F23: a comparator bench at 4.4 minutes a run (cmp_trim; work in progress)
+
+- Seen: a comparator bench (bias, preamp, latch, clkgen and the controller, with a bench tracker that
+  steps the input against the latch's decisions) took 3 min 40 s alone at tt for 4.6 us, and 4.4
+  min a run with eight runs sharing the cores (signoff sim, 20 seeds, 2026-12-24), against 30 s.
+  Its first cut also printed a trimmed offset of 13.9 mV, more than the tracker's 8 mV reach, and
+  its `.control` used `{vccd}`, which is not substituted there.
+- Cause: about 500 transistors at an average step of 0.17 ns; the tracker's first phase is not yet
+  understood.
+- Fix: not done; the bench is not landed.
+
+## F24: the drawn network's first cut (layout/cdn.tcl)
+
+- Seen: a helper procedure named `snap` replaced Magic's own `snap` command, which the kit's
+  capacitor generator calls, so every capacitor placement failed with "wrong # args". Renamed
+  `on_grid`; every capacitor then placed. Magic's full DRC of the script's output (2026-12-24) then
+  found errors of four kinds: capm.11 (metal3 exits 0.4 um from a capacitor, 1.34 um needed),
+  licon.9 (the pfet gate contact 0.19 um from p-diffusion, 0.235 um needed), via3.5 (metal3
+  enclosure of via3 at track ends) and met3.6 (metal3 pieces under the least area).
+- Fix: not done. The bounding box is 139.7 x 151.4 um.
