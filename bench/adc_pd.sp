@@ -23,18 +23,22 @@ vip vip0 0 0.8
 rip vip0 vinp 1k
 rin vip0 vinn 1k
 
-xadc vinp vinn vrefp vrefn clk pd trk conv cal t0 t1 t2 t3 t4 sgn rdy vdda 0 gaydiv
+xadc vinp vinn vrefp vrefn clk pd trk conv cal smp t0 t1 t2 t3 t4 sgn rdy vdda 0 gaydiv
 
 abin [rdy sgn pd rstn clk] [drdy dsgn dpd drstn dclk] in_br
 .model in_br adc_bridge(in_low=0.81 in_high=0.81 rise_delay=0.1n fall_delay=0.1n)
 actrl [drdy dsgn dpd drstn dclk]
-+ [dready dvalid ddsub dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dt4 dt3 dt2 dt1 dt0 dcal dconv dtrk] ctrl
++ [dsmp dready dvalid ddsub dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dt4 dt3 dt2 dt1 dt0 dcal dconv dtrk] ctrl
 .model ctrl d_cosim simulation="$ROOT/build/cosim/gaydiv_ctrl_cosim.so"
-about [dtrk dconv dcal dt0 dt1 dt2 dt3 dt4] [trk0 conv0 cal0 t00 t10 t20 t30 t40] out_br
+* the controller's lines reach the macro 3 ns late (design review D8)
+adly [dtrk dconv dcal dsmp dt0 dt1 dt2 dt3 dt4] [etrk econv ecal esmp et0 et1 et2 et3 et4] ctrl_dly
+.model ctrl_dly d_buffer(rise_delay=3n fall_delay=3n)
+about [etrk econv ecal esmp et0 et1 et2 et3 et4] [trk0 conv0 cal0 smp0 t00 t10 t20 t30 t40] out_br
 .model out_br dac_bridge(out_low=0 out_high={vccd} t_rise=0.3n t_fall=0.3n)
 rtrk trk0 trk 200
 rconv conv0 conv 200
 rcal cal0 cal 200
+rsmp smp0 smp 200
 rt0 t00 t0 200
 rt1 t10 t1 200
 rt2 t20 t2 200

@@ -1,21 +1,4 @@
-* cmp_trim: the comparator's offset before and after the controller's trim search (one mismatch draw)
-*
-* The whole analog top and the controller (d_cosim), as in the ADC: pd falls at 20 ns, WAKE holds
-* the network in track (outputs shorted near vcm, CMFB clocked) with the reset code 16, CALIBRATE
-* runs the midpoint search (cal ties the preamp's gates to vcm: design review R4, R5), then the
-* first conversion samples +6 mV and the second -6 mV (the input steps at the first `valid`).
-* Trip point: the latch decides on the preamp's output, so the comparator trips where the preamp's
-* differential output vpo is zero. vpo and the residue r = outp - outn (the preamp's input) are read
-* just before the strobe that ends cycle 1 of each conversion (r ~ +6 and -6 mV, both 49 ns after a
-* flip, so the two points share their settling state), and the trip is where the line through them
-* crosses vpo = 0. The latch's own offset, divided by the preamp's gain, is not in this figure
-* (budget: at most 2 mV / gain, architecture section 5).
-* Untrimmed (the reset code 16): vpo and r just before the last WAKE strobe (outputs shorted,
-* r ~ 0), referred through the same gain; a track-state point, so it is the rougher figure.
-* Prints offset_trimmed_mv and offset_untrimmed_mv (magnitudes), the signed values, the trim code,
-* the preamp's gain, and vcm and the opamp's output common mode during the search.
-
-.include ../netlist/gaydiv.spice
+cmp_trim: comparator offset after the controller's trim search, and at the reset code, from the latch's decisions
 
 vdd vdda 0 {vdd}
 vrp vrp0 0 1.3
@@ -27,67 +10,114 @@ rclk clk0 clk 50
 vpd pd0 0 pwl(0 {vccd} 20n {vccd} 20.5n 0)
 rpd pd0 pd 50
 vrst rstn 0 pwl(0 0 50n 0 50.5n {vccd})
-* input: +6 mV until the first valid, then -6 mV (a one-bit counter of the bench on valid)
-acnt dcn dvalid NULL NULL dc dcn cnt_ff
-.model cnt_ff d_dff(clk_delay=0.1n set_delay=0.1n reset_delay=0.1n rise_delay=0.1n fall_delay=0.1n)
-asel [dc] [sel] sel_br
-.model sel_br dac_bridge(out_low=0 out_high=1 t_rise=5n t_fall=5n)
-bvip vip0 0 v = 0.803 - 0.006*v(sel)
-bvin vin0 0 v = 0.797 + 0.006*v(sel)
-rip vip0 vinp 1k
-rin vin0 vinn 1k
 
-xadc vinp vinn vrefp vrefn clk pd trk conv cal t0 t1 t2 t3 t4 sgn rdy vdda 0 gaydiv
+* ---- the comparator and what it needs: bias, preamp, latch, clkgen -----------------------------
+xbias pd_a pd_a_b vrefp vrefn vcm vsum ib_ota ib_pre ib_trim bias_ok vdda 0 bias
+xpre inp inn pop pon vcm calp calp_b tp0 tp1 tp2 tp3 tp4 tp0_b tp1_b tp2_b tp3_b tp4_b
++ ib_pre ib_trim pd_a vdda 0 preamp
+xlat pop pon strobe q q_b vdda 0 latch
+xcg clk pd trk conv cal smp t0 t1 t2 t3 t4 q q_b bias_ok az az_b rst rst_b trkp trkp_b sh sh_b
++ tc1 tc1_b top top_b c2r c2r_b as as_b ax ax_b hold hold_b c1 c1_b c2 c2_b strobe calp calp_b
++ tp0 tp1 tp2 tp3 tp4 tp0_b tp1_b tp2_b tp3_b tp4_b sgn rdy pd_a pd_a_b vdda 0 clkgen
 
+* ---- the loads the opamp and the network would be --------------------------------------------
+* the opamp's bias receiver: its pfet diode
+xmib ib_ota ib_ota vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* the network's phase lines: a few switch gates and boosters each
+cl1 az 0 30f
+cl2 az_b 0 30f
+cl3 rst 0 30f
+cl4 rst_b 0 30f
+cl5 trkp 0 60f
+cl6 trkp_b 0 60f
+cl7 sh 0 20f
+cl8 sh_b 0 20f
+cl9 tc1 0 20f
+cl10 tc1_b 0 20f
+cl11 top 0 20f
+cl12 top_b 0 20f
+cl13 c2r 0 20f
+cl14 c2r_b 0 20f
+cl15 as 0 40f
+cl16 as_b 0 40f
+cl17 ax 0 40f
+cl18 ax_b 0 40f
+cl19 hold 0 20f
+cl20 hold_b 0 20f
+cl21 c1 0 30f
+cl22 c1_b 0 30f
+cl23 c2 0 30f
+cl24 c2_b 0 30f
+* vsum's load: the network's summing-node reset
+cl25 vsum 0 1p
+
+* ---- the controller (d_cosim); the trim lines can be forced to the reset code 16 ---------------
 abin [rdy sgn pd rstn clk] [drdy dsgn dpd drstn dclk] in_br
 .model in_br adc_bridge(in_low=0.81 in_high=0.81 rise_delay=0.1n fall_delay=0.1n)
 actrl [drdy dsgn dpd drstn dclk]
-+ [dready dvalid ddsub dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dt4 dt3 dt2 dt1 dt0 dcal dconv dtrk] ctrl
++ [dsmp dready dvalid ddsub dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dt4 dt3 dt2 dt1 dt0 dcal dconv dtrk] ctrl
 .model ctrl d_cosim simulation="$ROOT/build/cosim/gaydiv_ctrl_cosim.so"
-about [dtrk dconv dcal dt0 dt1 dt2 dt3 dt4] [trk0 conv0 cal0 t00 t10 t20 t30 t40] out_br
+about [dtrk dconv dcal dsmp dt0 dt1 dt2 dt3 dt4] [trk0 conv0 cal0 smp0 ct0 ct1 ct2 ct3 ct4] out_br
 .model out_br dac_bridge(out_low=0 out_high={vccd} t_rise=0.3n t_fall=0.3n)
 rtrk trk0 trk 200
 rconv conv0 conv 200
 rcal cal0 cal 200
+rsmp smp0 smp 200
+* the controller's code while the search and the first tracking run; code 16 after step NT
+.param nt = 10
+.param nu = 12
+bt0 t00 0 v = v(cnt) < {nt} + 0.5 ? v(ct0) : 0
+bt1 t10 0 v = v(cnt) < {nt} + 0.5 ? v(ct1) : 0
+bt2 t20 0 v = v(cnt) < {nt} + 0.5 ? v(ct2) : 0
+bt3 t30 0 v = v(cnt) < {nt} + 0.5 ? v(ct3) : 0
+bt4 t40 0 v = v(cnt) < {nt} + 0.5 ? v(ct4) : {vccd}
 rt0 t00 t0 200
 rt1 t10 t1 200
 rt2 t20 t2 200
 rt3 t30 t3 200
 rt4 t40 t4 200
-atm [dt0 dt1 dt2 dt3 dt4] [mt0 mt1 mt2 mt3 mt4] meas_br
-avd [dconv] [mconv] meas_br
-.model meas_br dac_bridge(out_low=0 out_high=1 t_rise=0.2n t_fall=0.2n)
-btrim trim 0 v = v(mt0) + 2*v(mt1) + 4*v(mt2) + 8*v(mt3) + 16*v(mt4)
+
+* ---- the input tracker: a successive approximation driven by the latch's own decisions ---------
+* In each conversion cycle the decision sgn (captured after the strobe at the clock's fall) moves
+* vd by one step against itself, from clk fall + 20 ns to + 45 ns; the step halves each cycle from
+* 4 mV (trimmed: NT steps) and from 32 mV (at code 16: NU steps), down to 30 uV. The cycle-0
+* decisions are skipped (conv low: the preamp rests on vcm there). cnt counts the steps.
+vwin win 0 pulse(0 1 95n 0.1n 0.1n 24.8n 100n)
+vwic wic 0 pulse(0 1 121n 0.1n 0.1n 2.8n 100n)
+ben en 0 v = v(conv) > {vccd}/2 ? 1 : 0
+bdl step 0 v = v(cnt) < {nt} + 0.5 ? max(4m * pow(0.5, floor(v(cnt) + 0.5)), 30u)
++ : max(32m * pow(0.5, floor(v(cnt) + 0.5) - {nt}), 30u)
+bvd 0 vd i = 1p * v(step) * (v(sgn) > {vdd}/2 ? -1 : 1) * v(en) * v(win) / 25n
+cvd vd 0 1p
+bcn 0 cnt i = 1p * v(en) * v(wic) / 3n
+ccn cnt 0 1p
+* the opamp's outputs as the preamp sees them: vd about vcm, through its output resistance
+binp inps 0 v = v(vcm) + v(vd) / 2
+binn inns 0 v = v(vcm) - v(vd) / 2
+rinp inps inp 100
+rinn inns inn 100
+.ic v(vd)=0 v(cnt)=0
 
 .control
 set num_threads=1
-save v(cal) v(mconv) v(trim) v(xadc.outp) v(xadc.outn) v(xadc.pop) v(xadc.pon) v(xadc.vcm)
-tran 0.2n 2.9u 0 0.2n
-let r = v(xadc.outp) - v(xadc.outn)
-let vpo = v(xadc.pop) - v(xadc.pon)
-meas tran tcal when v(cal)=0.81 rise=1
-meas tran tc1 when v(mconv)=0.5 rise=1
-meas tran tc2 when v(mconv)=0.5 rise=2
-let tw = tcal - 51e-9
-let ta = tc1 + 49e-9
-let tb = tc2 + 49e-9
-meas tran r_w find r at=$&tw
-meas tran po_w find vpo at=$&tw
-meas tran r_a find r at=$&ta
-meas tran po_a find vpo at=$&ta
-meas tran r_b find r at=$&tb
-meas tran po_b find vpo at=$&tb
-meas tran trim_code find v(trim) at=$&ta
-let gain = (po_a - po_b) / (r_a - r_b)
-let vos_trimmed_mv = (r_a - po_a / gain) * 1e3
-let vos_untrimmed_mv = (r_w - po_w / gain) * 1e3
+save v(vd) v(cnt) v(cal) v(vcm) v(ct0) v(ct1) v(ct2) v(ct3) v(ct4)
+tran 0.2n 4.6u 0 0.5n
+* trimmed: vd after NT steps; at code 16: vd after NT + NU steps
+let tnt = 10.7
+let tnu = 22.7
+meas tran ta when v(cnt)=$&tnt rise=1
+meas tran tb when v(cnt)=$&tnu rise=1
+meas tran vos_t find v(vd) at=$&ta
+meas tran vos_u find v(vd) at=$&tb
+let code = (v(ct0) + 2*v(ct1) + 4*v(ct2) + 8*v(ct3) + 16*v(ct4)) / {vccd}
+meas tran trim_code find code at=$&ta
+let vos_trimmed_mv = vos_t * 1e3
+let vos_untrimmed_mv = vos_u * 1e3
 let offset_trimmed_mv = abs(vos_trimmed_mv)
 let offset_untrimmed_mv = abs(vos_untrimmed_mv)
+meas tran tcal when v(cal)=0.81 rise=1
 let tsearch = tcal + 190e-9
-meas tran vcm_search find v(xadc.vcm) at=$&tsearch
-let ocm = (v(xadc.outp) + v(xadc.outn)) / 2
-meas tran ocm_search find ocm at=$&tsearch
-print offset_trimmed_mv offset_untrimmed_mv vos_trimmed_mv vos_untrimmed_mv trim_code gain
-print r_a r_b po_a po_b vcm_search ocm_search
+meas tran vcm_search find v(vcm) at=$&tsearch
+print offset_trimmed_mv offset_untrimmed_mv vos_trimmed_mv vos_untrimmed_mv trim_code vcm_search
 .endc
 .end

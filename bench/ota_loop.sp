@@ -22,9 +22,9 @@ vdd vdda 0 {vdd}
 iib ib 0 20u
 iipre ib_pre 0 10u
 iitrim ib_trim 0 10u
-* references: vcm through the bias divider's ~25 kohm (10 pF there), vsum buffered (~100 ohm)
+* references: vcm through the bias divider's 6.25 kohm (10 pF there), vsum buffered (~100 ohm)
 vcms vcms 0 0.8
-rcm vcms vcm 25k
+rcm vcms vcm 6.25k
 ccm vcm 0 10p
 vsums vsums 0 0.25
 rsum vsums vsum 100
@@ -62,6 +62,8 @@ rl9 0 c2_b 1k
 rl10 0 c1 1k
 rl11 0 pd 1k
 rl12 0 c2r 1k
+rl13 0 az 1k
+rh12 hi az_b 1k
 * preamp controls: cal low, code 15 (t4 = 0, t3..t0 = 1)
 rp1 0 cal 1k
 rp2 hi cal_b 1k
@@ -76,7 +78,7 @@ rp10 0 t2_b 1k
 rp11 0 t3_b 1k
 rp12 hi t4_b 1k
 
-xota sump sumn oap oan vcm ib c1 c1_b c2 c2_b pd vdda 0 ota
+xota sump sumn oap oan vcm ib az az_b c1 c1_b c2 c2_b pd vdda 0 ota
 * probes: vz in series (+ on the network side), iz into the network side
 vzp outp oap dc 0 ac 0.5
 vzn outn oan dc 0 ac -0.5
@@ -99,6 +101,9 @@ lgp xota.gop vbst 1T
 lgn xota.gon vbst 1T
 lhp xcdn.ghd_p vbst 1T
 lhn xcdn.ghd_n vbst 1T
+* the nulling gates hold their track level: each at its follower's output
+lzp xota.nzp xota.fsp 1T
+lzn xota.nzn xota.fsn 1T
 
 .control
 set num_threads=1

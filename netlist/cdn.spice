@@ -1,49 +1,4 @@
-* cdn: Gaydiv's reference-sampling and charge-division network (both sides), hand-written.
-*
-* Each side holds three unit capacitors Cu = 0.5 pF (cap_mim_m3_1, top plate c0, bottom c1):
-*   CA  accumulation cap: top on the summing node, bottom on the input in track and on the opamp
-*       output (hold) in conversion: a flip-around sample, r0 = vin.
-*   C1  charged to the reference in track (bottom to vrefp or vrefn, top to vcm); halves its charge
-*       with C2 at every division (bottoms joined, tops at vcm).
-*   C2  empty in track; after each division its charge goes into CA: top to a summing node, bottom
-*       to vsum. Straight (as: C2p top to sump) adds +Vref/2^k to r = outp - outn; crossed (ax) takes
-*       it away. sgn = 1 (r > 0) selects ax (design review R1).
-* Division is bottom-plate (review R8): the top switches (tc1, top) open a gap before the share
-* switch (sh), so the share switch's channel charge cannot reach the charge that moves. Equal
-* bottom-plate parasitics on C1 and C2 cancel in the ratio; an unequal one does not.
-* C2 ends each accumulation with both plates at the summing level (review R3).
-*
-* Ports (in order; logic lines vss..vdda, `_b` the complement):
-*   vinp vinn     in   analog input, 0.30..1.30 V, through the source impedance
-*   vrefp vrefn   in   1.30 V / 0.30 V reference
-*   vcm           in   0.80 V (bias); vsum in 0.25 V summing level (bias)
-*   sump sumn     io   summing nodes = the opamp's inputs
-*   outp outn     in   the opamp's outputs (CA's bottoms join them through hold)
-*   rst           in   summing nodes to vsum; opens first at the sampling instant
-*   trk           in   input switches, C1 to the reference, output short; opens after rst
-*   sh            in   C1 and C2 bottoms joined (division)
-*   tc1           in   C1 top to vcm (track and division)
-*   top           in   C2 top to vcm (division only)
-*   c2r           in   C2 bottom to vcm while C2's top floats, after an accumulation and before the
-*                      top and share switches close
-*   as ax         in   C2 into CA, straight or crossed (as is also C2's empty state in track)
-*   hold          in   CA's bottom to the opamp's output
-*   vdda vss
-* tc1 is a line the plan did not list: C1's top must be at vcm in track while C2's top is on the
-* summing node, so the two tops need separate lines. c2r is another (failure F10): an accumulation
-* leaves C2's bottom, and its parasitic capacitance, at vsum; joined to C1's bottom, that charge
-* pulled the shared node's common mode down 18 mV a division, and C2's top then carried it into
-* the summing nodes (+120 mV over a conversion). Lifting C2's bottom to vcm with its top floating
-* moves no differential charge and leaves no common-mode charge.
-* Budget (architecture section 5): Cu 0.5 pF (kT/C 130 uV); division error <= 0.15 %; each step
-* settles in 25 ns with the opamp. Benches: step_settle (settle, step sign, division ratio),
-* switch_ron (every class over its node range), adc (codes).
-*
-* Switch classes (review R2; docs/interfaces.md): nodes at or below 0.45 V (summing nodes, vsum,
-* vrefn) use nfets alone, since a pfet there has Vsg < |Vth| (about 1 V) and adds only charge; nodes
-* at 1.30 V (vrefp) use a pfet alone (an nfet has Vgs 0.3..0.7 V there); nodes in the band use an
-* nfet with a boosted gate from cdn_boost: tracking its own node (input, hold) or vcm (tops, share,
-* output short), so that its Vgs is about 0.9 x vdda and never above vdda.
+* Charge-division network
 
 .subckt cdn vinp vinn vrefp vrefn vcm vsum sump sumn outp outn rst rst_b trk trk_b sh sh_b
 + tc1 tc1_b top top_b c2r c2r_b as as_b ax ax_b hold hold_b vdda vss
@@ -65,8 +20,10 @@ xbhdp outp ghd_p hold hold_b vdda vss cdn_boost
 xbhdn outn ghd_n hold hold_b vdda vss cdn_boost
 xbtc1 vcm gtc1 tc1 tc1_b vdda vss cdn_boost cw=5
 xbtop vcm gtop top top_b vdda vss cdn_boost cw=5
-xbsh vcm gsh sh sh_b vdda vss cdn_boost cw=5
-xbos vcm gos trk trk_b vdda vss cdn_boost cw=5
+* share switch, one booster a side: the n side passes 0.30..0.80 V, so its lift is cut to 0.75 vdda
+* (cw 3.3: Vgs 1.90 V at 0.30 V, ff_hot) to keep its oxide under 1.98 V
+xbshp vcm gshp sh sh_b vdda vss cdn_boost cw=5
+xbshn vcm gshn sh sh_b vdda vss cdn_boost cw=3.3
 xbrp c2bp grs_p c2r c2r_b vdda vss cdn_boost
 xbrn c2bn grs_n c2r c2r_b vdda vss cdn_boost
 
@@ -78,14 +35,11 @@ xmrn sumn rst vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xminp vinp gin_p ap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xminn vinn gin_n an vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- flip-around: CA's bottom to the output in conversion, outputs shorted in track --------------
+* ---- flip-around: CA's bottom to the output in conversion ---------------------------------------
 * hold: W 4 um boosted, in series with CA in the loop: 300 ohm x 0.5 pF = 0.15 ns, far above the
 * loop's crossover
 xmhp outp ghd_p ap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmhn outn ghd_n an vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* output short in track: W 2 um, gate boosted from vcm; the outputs sit near vcm there, and the short
-* keeps the open-loop opamp from railing before the flip
-xmos outp gos outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- reference sampling onto C1 ------------------------------------------------------------------
 * The charge these switches leave on C1's bottom node as they open is shared in every division, and
@@ -111,8 +65,8 @@ xmt2n c2tn gtop vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * which differs between sides (review R8). No dummy half-switches: driven at vdda levels while the
 * switch's gate is boosted, they injected unequal charge on the two sides and made the first step
 * worse (scratch run, tt, 2026-12-24: r1 error 1.95 mV with them, 1.65 mV without).
-xmshp c1bp gsh c2bp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmshn c1bn gsh c2bn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmshp c1bp gshp c2bp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmshn c1bn gshn c2bn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---- balance: each bottom node carries the other's switch junctions, held off ------------------
 * The division ratio is C2/(C1 + C2) of the bottom nodes' whole capacitance; a junction on one node

@@ -1,33 +1,7 @@
-* clkgen: Gaydiv's clock buffer, non-overlapping phases, sign capture and line drivers, hand-written.
-*
-* From the 10 MHz clock and the controller's levels (set at the rising edge) it makes every phase
-* line of the network, the CMFB phases, the latch strobe, and captures the latch decision as sgn.
-* Timing (docs/interfaces.md, architecture section 3); g is one gap, a delay stage of ~1.5..3 ns:
-*   rst   = trk, rising a gap late              (opens at trk's fall: the sampling instant)
-*   trkp  = trk delayed a gap                   (input, reference and output-short switches)
-*   hold  = conv, rising 2 gaps late            (after trkp has opened)
-*   c2r   = conv and clk high, from rise + g to rise + 2g          (C2's bottom to vcm, top floating)
-*   top   = conv and clk high, from rise + 3g to the fall          (C2's top to vcm)
-*   tc1   = top or trkp                          (C1's top to vcm)
-*   sh    = conv and clk high, from rise + 4g to fall + g          (bottoms joined)
-*   strobe= clk low                              (latch evaluates at the fall)
-*   sgn   = latch q, taken by a flip-flop at fall + 3g, held a cycle
-*   as    = rst, or conv, clk low and sgn = 0, from fall + 5g to the rise
-*   ax    = conv, clk low and sgn = 1, from fall + 5g to the rise   (review R1: sgn = 1 crossed)
-*   c1/c2 = clk high / low, each less a gap at its start (SC CMFB)
-* pd high gates the clock at the input (nothing switches on vdda), forces every phase low and
-* holds sgn's flip-flop static; pd_a/pd_a_b carry it to the analog blocks.
-*
-* Ports (in order; all logic vss..vdda; the controller's lines arrive from its bridges):
-*   in:  clk pd trk conv cal t0 t1 t2 t3 t4 q q_b bias_ok
-*   out: rst rst_b trkp trkp_b sh sh_b tc1 tc1_b top top_b c2r c2r_b as as_b ax ax_b hold hold_b
-*        c1 c1_b c2 c2_b strobe calp calp_b tp0..tp4 tp0_b..tp4_b sgn rdy pd_a pd_a_b
-*   vdda vss
-* Budget: phase edges <= 1 ns at the switches (boosters included); gaps 1.5..5 ns over corners;
-* <= 100 uA average. Benches: step_settle (phase timing with the network), adc (all of it).
+* Clock and phase generator
 
-.subckt clkgen clk pd trk conv cal t0 t1 t2 t3 t4 q q_b bias_ok
-+ rst rst_b trkp trkp_b sh sh_b tc1 tc1_b top top_b c2r c2r_b as as_b ax ax_b hold hold_b
+.subckt clkgen clk pd trk conv cal smp t0 t1 t2 t3 t4 q q_b bias_ok
++ az az_b rst rst_b trkp trkp_b sh sh_b tc1 tc1_b top top_b c2r c2r_b as as_b ax ax_b hold hold_b
 + c1 c1_b c2 c2_b strobe calp calp_b tp0 tp1 tp2 tp3 tp4 tp0_b tp1_b tp2_b tp3_b tp4_b
 + sgn rdy pd_a pd_a_b vdda vss
 
@@ -41,6 +15,7 @@ xtr1 trk trn vdda vss clkgen_inv
 xtr2 trn tri vdda vss clkgen_inv
 xcv1 conv cvn vdda vss clkgen_inv
 xcv2 cvn cvi vdda vss clkgen_inv
+xsm1 smp smn vdda vss clkgen_inv
 
 * ---- delay taps of the gated clock: one gap each ------------------------------------------------
 xdc1 ck ckd1 vdda vss clkgen_gap
@@ -53,9 +28,15 @@ xdt1 tri trd1 vdda vss clkgen_gap
 xdt2 trd1 trd2 vdda vss clkgen_gap
 
 * ---- track lines -----------------------------------------------------------------------------------
-* rst = trk and trk_d1 (and not pd): falls with trk, rises a gap after it
+* az = trk and not (smp and clk low): the auto-zero opens at the fall in the last track cycle
+xaz0 ck smn smck vdda vss clkgen_nor2
+xaz1 tri pdb azn vdda vss clkgen_nand2
+xaz2 azn smck azi vdda vss clkgen_nor2
+xazd azi az az_b vdda vss clkgen_drv
+* rst = trk and trk_d1 and not (smp and ck_d1 low): the sampling instant, a gap after az opens
+xrs0 ckd1 smn smck1 vdda vss clkgen_nor2
 xrs1 tri trd1 pdb rstn vdda vss clkgen_nand3
-xrs2 rstn rsti vdda vss clkgen_inv
+xrs2 rstn smck1 rsti vdda vss clkgen_nor2
 xrsd rsti rst rst_b vdda vss clkgen_drv
 * trkp = trk_d1 and not pd
 xtp1 trd1 pdb trpn vdda vss clkgen_nand2
@@ -68,10 +49,14 @@ xho2 hon hoi vdda vss clkgen_inv
 xhod hoi hold hold_b vdda vss clkgen_drv
 
 * ---- division window -------------------------------------------------------------------------------
-* c2r = conv and ck_d1 and not ck_d2: from rise + g to rise + 2g (after as/ax open at the rise)
+* c2r = (conv or smp) and ck_d1 and not ck_d2, and never with as or ax: from rise + g to rise + 2g.
+* smp keeps cycle 1's window whole when conv arrives late; as and ax block any overlap
 xrc0 ckd2 ckd2n vdda vss clkgen_inv
-xrc1 cvi ckd1 ckd2n rcn vdda vss clkgen_nand3
-xrc2 rcn rci vdda vss clkgen_inv
+xrcs cvn smn cvs vdda vss clkgen_nand2
+xrc1 cvs ckd1 ckd2n rcn vdda vss clkgen_nand3
+xrca asi axi aan vdda vss clkgen_nor2
+xrcb aan aai vdda vss clkgen_inv
+xrc2 rcn aai rci vdda vss clkgen_nor2
 xrcd rci c2r c2r_b vdda vss clkgen_drv
 * top = conv and ck and ck_d3: from rise + 3g to the fall (a gap after c2r opens)
 xto1 cvi ck ckd3 topn vdda vss clkgen_nand3
@@ -120,8 +105,9 @@ xcb3 c2n c2i vdda vss clkgen_inv
 xc2d c2i c2 c2_b vdda vss clkgen_drv
 
 * ---- preamp lines: cal and the trim code, buffered, low in pd --------------------------------------
-xcl1 cal pdb cln vdda vss clkgen_nand2
-xcl2 cln cli vdda vss clkgen_inv
+* calp = cal or trk: the preamp rests on vcm in every track phase, so its boosters recharge
+xcl1 cal tri ctn vdda vss clkgen_nor2
+xcl2 ctn pdi cli vdda vss clkgen_nor2
 xcld cli calp calp_b vdda vss clkgen_drv
 xt0a t0 t0n vdda vss clkgen_inv
 xt0b t0n tp0 vdda vss clkgen_inv

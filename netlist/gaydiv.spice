@@ -1,29 +1,14 @@
-* gaydiv: the analog top of the Gaydiv ADC macro, hand-written. Not a listed cell: benches include
-* this file, and signoff supplies the six leaf blocks it joins.
-*
-* Ports (in order):
-*   vinp vinn     in   differential input, common mode 0.80 V, +-1 V differential span
-*   vrefp vrefn   in   1.30 V / 0.30 V reference (from the bench)
-*   clk           in   10 MHz clock, vss..vdda
-*   pd            in   power-down, high: nothing draws from vdda
-*   trk conv cal  in   the controller's sequence lines (rtl/gaydiv_ctrl.sv), vss..vdda
-*   t0..t4        in   the controller's trim code
-*   sgn           out  the comparator's decision, captured after each strobe
-*   rdy           out  bias_ok, buffered
-*   vdda vss
-* Signal path: cdn (sampling, division, accumulation) -> ota (accumulator) -> preamp -> latch ->
-* clkgen (sgn, phases) -> controller; bias feeds the opamp, the preamp and the trim, and makes vcm
-* and vsum. docs/interfaces.md has every line's timing and polarity.
+* Gaydiv analog top
 
-.subckt gaydiv vinp vinn vrefp vrefn clk pd trk conv cal t0 t1 t2 t3 t4 sgn rdy vdda vss
+.subckt gaydiv vinp vinn vrefp vrefn clk pd trk conv cal smp t0 t1 t2 t3 t4 sgn rdy vdda vss
 xcdn vinp vinn vrefp vrefn vcm vsum sump sumn outp outn rst rst_b trkp trkp_b sh sh_b
 + tc1 tc1_b top top_b c2r c2r_b as as_b ax ax_b hold hold_b vdda vss cdn
-xota sump sumn outp outn vcm ib_ota c1 c1_b c2 c2_b pd_a vdda vss ota
+xota sump sumn outp outn vcm ib_ota az az_b c1 c1_b c2 c2_b pd_a vdda vss ota
 xpre outp outn pop pon vcm calp calp_b tp0 tp1 tp2 tp3 tp4 tp0_b tp1_b tp2_b tp3_b tp4_b
 + ib_pre ib_trim pd_a vdda vss preamp
 xlat pop pon strobe q q_b vdda vss latch
 xbias pd_a pd_a_b vrefp vrefn vcm vsum ib_ota ib_pre ib_trim bias_ok vdda vss bias
-xcg clk pd trk conv cal t0 t1 t2 t3 t4 q q_b bias_ok rst rst_b trkp trkp_b sh sh_b tc1 tc1_b
+xcg clk pd trk conv cal smp t0 t1 t2 t3 t4 q q_b bias_ok az az_b rst rst_b trkp trkp_b sh sh_b tc1 tc1_b
 + top top_b c2r c2r_b as as_b ax ax_b hold hold_b c1 c1_b c2 c2_b strobe calp calp_b
 + tp0 tp1 tp2 tp3 tp4 tp0_b tp1_b tp2_b tp3_b tp4_b sgn rdy pd_a pd_a_b vdda vss clkgen
 

@@ -29,6 +29,7 @@ module gaydiv_ctrl #(
     output logic       trk,
     output logic       conv,
     output logic       cal,
+    output logic       smp,
     output logic [4:0] t,
     output logic [7:0] dout,
     output logic       dsub,
@@ -128,5 +129,6 @@ module gaydiv_ctrl #(
   assign trk  = (state == WAKE) || (state == CALIBRATE) || (state == CONVERT && count == 4'd0);
   assign conv = (state == CONVERT) && (count != 4'd0);
   assign cal  = (state == CALIBRATE);
+  assign smp  = (state == CONVERT) && (count == 4'd0);
 
 endmodule

@@ -1,0 +1,567 @@
+# Charge-division network layout
+
+# Lengths are in um. Devices stand in three rows under the capacitor array: the main switches
+# (row m) and the ten gate boosters (rows k1 and k2, one column of two boosters each). Source and
+# drain stubs rise on metal2 to metal3 tracks above their row, gate stubs fall to tracks below it,
+# capacitor exits come down on metal4, and a net that has tracks in more than one channel is joined
+# by a metal4 riser.
+
+set out [expr {[info exists ::env(CDN_OUT)] ? $::env(CDN_OUT) : "build/layout/cdn.gds"}]
+load cdn -force
+cellname rename cdn cdn
+
+set pitch 1.6
+set track_pitch 0.7
+set ax0 2.0
+
+proc on_grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
+    paint $layer
+}
+
+# ---- devices ---------------------------------------------------------------------------------
+
+# Draw a MOS with its diffusion's bottom at y0, source left, drain right, gate contact below;
+# record its terminals: source and drain rise, the gate falls.
+proc mos {row type cx y0 w l src gate drn} {
+    global terms
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
+    set y1 [expr {$y0 + $w}]
+    set h [expr {$l / 2.0}]
+    rect $diff [expr {$cx - $h - 0.29}] $y0 [expr {$cx + $h + 0.29}] $y1
+    rect poly [expr {$cx - $h}] [expr {$y0 - 0.11}] [expr {$cx + $h}] [expr {$y1 + 0.13}]
+    rect poly [expr {$cx - 0.165}] [expr {$y0 - 0.44}] [expr {$cx + 0.165}] [expr {$y0 - 0.11}]
+    rect pc [expr {$cx - 0.085}] [expr {$y0 - 0.36}] [expr {$cx + 0.085}] [expr {$y0 - 0.19}]
+    rect locali [expr {$cx - 0.165}] [expr {$y0 - 0.36}] [expr {$cx + 0.165}] [expr {$y0 - 0.19}]
+    rect mcon [expr {$cx - 0.085}] [expr {$y0 - 0.36}] [expr {$cx + 0.085}] [expr {$y0 - 0.19}]
+    rect metal1 [expr {$cx - 0.145}] [expr {$y0 - 0.52}] [expr {$cx + 0.145}] [expr {$y0 - 0.16}]
+    rect metal2 [expr {$cx - 0.13}] [expr {$y0 - 0.52}] [expr {$cx + 0.13}] [expr {$y0 - 0.2}]
+    rect via1 [expr {$cx - 0.13}] [expr {$y0 - 0.49}] [expr {$cx + 0.13}] [expr {$y0 - 0.23}]
+    lappend terms [list $gate $cx down $row [expr {$y0 - 0.52}]]
+    foreach sx [list [expr {$cx - $h - 0.145}] [expr {$cx + $h + 0.145}]] net [list $src $drn] {
+        rect $cont [expr {$sx - 0.085}] [expr {$y0 + 0.06}] [expr {$sx + 0.085}] [expr {$y1 - 0.06}]
+        rect locali [expr {$sx - 0.085}] [expr {$y0 - 0.02}] [expr {$sx + 0.085}] [expr {$y1 + 0.02}]
+        rect mcon [expr {$sx - 0.085}] [expr {$y0 + 0.06}] [expr {$sx + 0.085}] [expr {$y1 - 0.06}]
+        rect metal1 [expr {$sx - 0.115}] $y0 [expr {$sx + 0.115}] $y1
+        rect metal1 [expr {$sx - 0.13}] [expr {$y1 - 0.1}] [expr {$sx + 0.13}] [expr {$y1 + 0.35}]
+        rect via1 [expr {$sx - 0.13}] [expr {$y1 + 0.06}] [expr {$sx + 0.13}] [expr {$y1 + 0.32}]
+        lappend terms [list $net $sx up $row [expr {$y1 + 0.03}]]
+    }
+}
+
+# Draw a substrate or well tap, 1 um tall, whose stub rises
+proc tap {row type cx y0 net} {
+    global terms
+    set diff [expr {$type eq "p" ? "psd" : "nsd"}]
+    set cont [expr {$type eq "p" ? "psc" : "nsc"}]
+    set y1 [expr {$y0 + 1.0}]
+    rect $diff [expr {$cx - 0.2}] $y0 [expr {$cx + 0.2}] $y1
+    rect $cont [expr {$cx - 0.085}] [expr {$y0 + 0.12}] [expr {$cx + 0.085}] [expr {$y1 - 0.12}]
+    rect locali [expr {$cx - 0.085}] [expr {$y0 + 0.04}] [expr {$cx + 0.085}] [expr {$y1 - 0.04}]
+    rect mcon [expr {$cx - 0.085}] [expr {$y0 + 0.12}] [expr {$cx + 0.085}] [expr {$y1 - 0.12}]
+    rect metal1 [expr {$cx - 0.13}] [expr {$y0 + 0.06}] [expr {$cx + 0.13}] [expr {$y1 + 0.35}]
+    rect via1 [expr {$cx - 0.13}] [expr {$y1 + 0.06}] [expr {$cx + 0.13}] [expr {$y1 + 0.32}]
+    lappend terms [list $net $cx up $row [expr {$y1 + 0.03}]]
+}
+
+# Place a kit MIM capacitor with its lower-left corner at (x, y); turned, its bottom-plate strip
+# lies along the top edge
+proc mim {name w x y {turned 0}} {
+    box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w
+    if {$turned} {
+        select cell $name
+        clockwise 270
+        move to [on_grid $x]um [on_grid $y]um
+        select clear
+    }
+}
+
+# ---- rows ------------------------------------------------------------------------------------
+
+# Lay out a row from a list of items, each {kind args}, left to right from x; return the end x
+proc row_items {row x y0 items} {
+    global pitch nwells
+    set island {}
+    foreach item $items {
+        lassign $item kind a b c d e f
+        switch $kind {
+            n { mos $row n $x $y0 $a $b $c $d $e }
+            p { mos $row p $x $y0 $a $b $c $d $e; lappend island $x $a }
+            ptap { tap $row p $x $y0 $a }
+            ntap { tap $row n $x $y0 $a; lappend island $x 1.0 }
+            gap { set x [expr {$x + $a}]; continue }
+        }
+        set x [expr {$x + $pitch}]
+    }
+    if {[llength $island]} {
+        set xs {}; set top 0
+        foreach {ix iw} $island { lappend xs $ix; if {$iw > $top} { set top $iw } }
+        set xs [lsort -real $xs]
+        lappend nwells [list [expr {[lindex $xs 0] - 0.8}] [expr {$y0 - 0.6}] \
+            [expr {[lindex $xs end] + 0.8}] [expr {$y0 + $top + 0.5}]]
+    }
+    return $x
+}
+
+# Booster: a cdn_boost cell with its own nets prefixed; its pfets stand in their own n-well (bt)
+proc booster {row x y0 name ref g on on_b} {
+    set bt $name.bt; set bb $name.bb; set x_ $name.x; set ng $name.ng
+    set items [list \
+        [list ptap vss] \
+        [list n 0.84 0.15 vss $on_b $bb] \
+        [list n 0.84 0.15 vss $on_b $ng] \
+        [list n 0.84 0.15 $ng vdda $g] \
+        [list n 1.0 0.15 $ref $g $bb] \
+        [list n 0.42 0.15 $bb $on $x_] \
+        [list n 0.42 0.15 $bb $g $x_] \
+        [list ptap vss] \
+        [list gap 1.2] \
+        [list p 0.42 0.18 $bt $g $x_] \
+        [list p 1.5 0.18 $bt $x_ $g] \
+        [list p 0.84 0.18 $bt $g vdda] \
+        [list ntap $bt]]
+    return [row_items $row $x $y0 $items]
+}
+
+# ---- floor plan ------------------------------------------------------------------------------
+
+# Boosters by column: row k1 (upper), row k2 (lower), cap size
+set columns {
+    {{binp vinp gin_p trk trk_b 7.07} {brp c2bp grs_p c2r c2r_b 7.07}}
+    {{bhdp outp ghd_p hold hold_b 7.07} {bshp vcm gshp sh sh_b 5}}
+    {{btc1 vcm gtc1 tc1 tc1_b 5} {btop vcm gtop top top_b 5}}
+    {{bhdn outn ghd_n hold hold_b 7.07} {bshn vcm gshn sh sh_b 3.3}}
+    {{binn vinn gin_n trk trk_b 7.07} {brn c2bn grs_n c2r c2r_b 7.07}}
+}
+set column_width 27.6
+
+# Main switches of the p side, from the outer edge to the middle; the n side mirrors them.
+# Each C1 bottom node carries the junctions that the C2 node carries, in the same widths.
+set main_p {
+    {ptap vss}
+    {n 2 0.15 vsum rst sump}
+    {n 4 0.15 vinp gin_p ap}
+    {n 4 0.15 outp ghd_p ap}
+    {ptap vss}
+    {n 2 0.15 c2tp as sump}
+    {n 2 0.15 c2tp ax sumn}
+    {n 1 0.15 vcm gtop c2tp}
+    {n 1 0.15 vcm gtc1 c1tp}
+    {ptap vss}
+    {n 1 0.15 vcm vss c1bp}
+    {n 2 0.15 vsum vss c1bp}
+    {n 2 0.15 vsum vss c1bp}
+    {n 0.84 0.15 c1bp gshp c2bp}
+    {n 2 0.15 c2bp as vsum}
+    {n 2 0.15 c2bp ax vsum}
+    {n 1 0.15 c2bp grs_p vcm}
+    {ptap vss}
+    {gap 0.8}
+    {p 1 0.18 vrefp trk_b c1bp}
+    {p 1 0.18 c2bp vdda vrefp}
+    {ntap vdda}
+}
+set main_n {
+    {ptap vss}
+    {n 2 0.15 vsum rst sumn}
+    {n 4 0.15 vinn gin_n an}
+    {n 4 0.15 outn ghd_n an}
+    {ptap vss}
+    {n 2 0.15 c2tn as sumn}
+    {n 2 0.15 c2tn ax sump}
+    {n 1 0.15 vcm gtop c2tn}
+    {n 1 0.15 vcm gtc1 c1tn}
+    {ptap vss}
+    {n 1 0.15 vcm vss c1bn}
+    {n 2 0.15 vsum vss c1bn}
+    {n 2 0.15 vsum vss c1bn}
+    {n 0.84 0.15 c1bn gshn c2bn}
+    {n 2 0.15 c2bn as vsum}
+    {n 2 0.15 c2bn ax vsum}
+    {n 1 0.15 c2bn grs_n vcm}
+    {ptap vss}
+    {gap 0.8}
+    {n 0.5 0.15 vrefn trk c1bn}
+    {n 0.5 0.15 c2bn vss vrefn}
+    {ptap vss}
+}
+
+# Mirror a device list about the middle: reverse it and swap each device's source and drain
+proc mirrored {items} {
+    set result {}
+    foreach item [lreverse $items] {
+        lassign $item kind a b c d e
+        if {$kind in {n p}} { set item [list $kind $a $b $e $d $c] }
+        lappend result $item
+    }
+    return $result
+}
+
+# Channel of each terminal, and the channels from the bottom up
+proc channel_of {row side} {
+    return [dict get {m,up a m,down b1 k1,up b2 k1,down c1 k2,up c2 k2,down d} $row,$side]
+}
+set channel_order {d c2 c1 b2 b1 a}
+
+# Track key: booster nets share a track by role within a channel, ports keep their own
+proc track_key {net row} {
+    if {[regexp {^b\w+\.(\w+)$} $net -> role]} { return $role.$row }
+    return $net
+}
+
+
+# Width that a row of items takes
+proc row_length {items} {
+    global pitch
+    set length 0.0
+    foreach item $items {
+        set length [expr {$length + ([lindex $item 0] eq "gap" ? [lindex $item 1] : $pitch)}]
+    }
+    return $length
+}
+
+# ---- rows at given heights -------------------------------------------------------------------
+
+# Draw the three rows and record terminals, booster capacitors and n-wells
+proc draw_rows {y_k2 y_k1 y_m} {
+    global terms columns column_width ax0 main_p main_n caps nwells columns_of pitch middle
+    set terms {}; set caps {}; set nwells {}
+    set columns_of [dict create]
+    foreach column $columns index {0 1 2 3 4} {
+        set cx0 [expr {$ax0 + $index * $column_width}]
+        foreach spec $column row {k1 k2} y0 [list $y_k1 $y_k2] capx {1.0 14.0} {
+            lassign $spec name ref g on on_b cw
+            booster $row [expr {$cx0 + 1.0}] $y0 b$name $ref $g $on $on_b
+            dict set columns_of b$name [list $cx0 [expr {$cx0 + $column_width}]]
+            lappend caps [list b$name $row $cw [expr {$cx0 + $capx}]]
+        }
+    }
+    set left [expr {$middle - 1.5 - [row_length $main_p] + $pitch}]
+    row_items m $left $y_m $main_p
+    row_items m [expr {$middle + 1.5}] $y_m [mirrored $main_n]
+}
+
+# ---- channels --------------------------------------------------------------------------------
+
+set middle [expr {$ax0 + 69.0}]
+set array_nets {{sump ap} {c1tp c1bp} {c2tp c2bp} {c2tn c2bn} {c1tn c1bn} {sumn an}}
+set ports {vinp vinn vrefp vrefn vcm vsum sump sumn outp outn rst rst_b trk trk_b sh sh_b tc1 tc1_b
+    top top_b c2r c2r_b as as_b ax ax_b hold hold_b vdda vss}
+set unused_ports {rst_b as_b ax_b}
+
+# Collect the rows' terminals in a scratch cell
+load cdn_scratch -force
+draw_rows 0 0 0
+
+# List every channel's track keys: terminals, capacitor exits and the unused ports
+foreach channel $channel_order { set keys($channel) {} }
+foreach term $terms {
+    lassign $term net x side row
+    lappend keys([channel_of $row $side]) [track_key $net $row]
+}
+foreach pair $array_nets { lappend keys(a) {*}$pair }
+lappend keys(a) vss
+foreach cap $caps {
+    lassign $cap name row
+    lappend keys(d) [track_key $name.bt $row] [track_key $name.bb $row]
+}
+lappend keys(b1) {*}$unused_ports
+
+# Order the C1 and C2 tracks of a side next to each other, so that they see equal wiring
+set preferred {sump sumn ap an c1bp c2bp c1bn c2bn c1tp c2tp c1tn c2tn}
+foreach channel $channel_order {
+    set unique [lsort -unique $keys($channel)]
+    set ordered {}
+    foreach key $preferred { if {$key in $unique} { lappend ordered $key } }
+    foreach key $unique { if {$key ni $ordered} { lappend ordered $key } }
+    set keys($channel) $ordered
+}
+
+# Stack channels and rows from the bottom: booster capacitors, d, k2, c2, c1, k1, b2, b1, m, a
+proc stack {channel y} {
+    global keys track_y track_pitch
+    foreach key $keys($channel) {
+        set track_y($channel,$key) $y
+        set y [expr {$y + $track_pitch}]
+    }
+    return [expr {$y - $track_pitch}]
+}
+set cap_y 0.5
+set top [stack d 9.0]
+set y_k2 [expr {$top + 1.4}]
+set top [stack c2 [expr {$y_k2 + 1.5 + 0.35 + 0.9}]]
+set top [stack c1 [expr {$top + 1.4}]]
+set y_k1 [expr {$top + 1.4}]
+set top [stack b2 [expr {$y_k1 + 1.5 + 0.35 + 0.9}]]
+set top [stack b1 [expr {$top + 1.4}]]
+set y_m [expr {$top + 1.4}]
+set top [stack a [expr {$y_m + 4.0 + 0.35 + 0.9}]]
+set ay0 [expr {$top + 2.6}]
+foreach channel $channel_order {
+    set first [lindex $keys($channel) 0]; set last [lindex $keys($channel) end]
+    set span($channel) [list [expr {$track_y($channel,$first) - 0.5}] [expr {$track_y($channel,$last) + 0.5}]]
+}
+
+# ---- the cell --------------------------------------------------------------------------------
+
+load cdn -force
+select top cell
+draw_rows $y_k2 $y_k1 $y_m
+foreach well $nwells { rect nwell {*}$well }
+
+# Points to join in each channel, by net; metal4 already drawn, for the risers to avoid
+set points [dict create]
+set metal4 {}
+proc join_at {channel net x} {
+    global points
+    dict lappend points $channel,$net $x
+}
+foreach term $terms {
+    lassign $term net x side row
+    join_at [channel_of $row $side] $net $x
+}
+
+# Draw a stub on metal2 from a device to its track, with the via onto metal3
+proc stub {x y_from y_track} {
+    if {$y_track > $y_from} {
+        rect metal2 [expr {$x - 0.13}] $y_from [expr {$x + 0.13}] [expr {$y_track + 0.185}]
+    } else {
+        rect metal2 [expr {$x - 0.13}] [expr {$y_track - 0.185}] [expr {$x + 0.13}] $y_from
+    }
+    rect metal2 [expr {$x - 0.14}] [expr {$y_track - 0.185}] [expr {$x + 0.14}] [expr {$y_track + 0.185}]
+    rect via2 [expr {$x - 0.14}] [expr {$y_track - 0.14}] [expr {$x + 0.14}] [expr {$y_track + 0.14}]
+}
+
+# Draw a vertical metal4 wire with a via down to metal3 at each listed height
+proc drop {x y0 y1 vias} {
+    global metal4
+    rect metal4 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+    lappend metal4 [list [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1]
+    foreach y $vias {
+        rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    }
+}
+
+foreach term $terms {
+    lassign $term net x side row y_from
+    set channel [channel_of $row $side]
+    stub $x $y_from $track_y($channel,[track_key $net $row])
+}
+
+# ---- capacitor array -------------------------------------------------------------------------
+
+# Eight columns by three rows of 15.8 um units, turned so that each bottom-plate strip lies along
+# the top edge; the middle row holds CAp C1p C2p C2n C1n CAn, and the ring is shorted dummies
+set unit 15.8
+set cell_w 16.2
+set cell_h 17.66
+set gap 1.2
+proc column_x {c} { global ax0 cell_w gap; return [expr {$ax0 + $c * ($cell_w + $gap)}] }
+proc row_y {r} { global ay0 cell_h gap; return [expr {$ay0 + $r * ($cell_h + $gap)}] }
+
+set count 0
+for {set r 0} {$r < 3} {incr r} {
+    for {set c 0} {$c < 8} {incr c} {
+        mim cu[incr count] $unit [column_x $c] [row_y $r] 1
+    }
+}
+
+# Short each dummy's plates together: its top plate to its bottom-plate strip
+proc dummy_short {c r} {
+    set x0 [column_x $c]; set y0 [row_y $r]
+    rect metal4 [expr {$x0 + 7.0}] [expr {$y0 + 15.5}] [expr {$x0 + 9.2}] [expr {$y0 + 17.3}]
+}
+for {set c 0} {$c < 8} {incr c} { dummy_short $c 0; dummy_short $c 2 }
+dummy_short 0 1
+dummy_short 7 1
+
+# Join the dummies' bottom plates: across the top row, down the sides, across the middle gap of
+# the bottom row (the other bottom gaps carry the exits)
+for {set c 0} {$c < 7} {incr c} {
+    set x [expr {[column_x $c] + $cell_w}]
+    rect metal3 $x [expr {[row_y 2] + 8.0}] [expr {$x + $gap}] [expr {[row_y 2] + 9.0}]
+}
+foreach c {0 7} {
+    foreach r {0 1} {
+        set y [expr {[row_y $r] + $cell_h}]
+        rect metal3 [expr {[column_x $c] + 7.6}] $y [expr {[column_x $c] + 8.6}] [expr {$y + $gap}]
+    }
+}
+rect metal3 [expr {[column_x 3] + $cell_w}] [expr {[row_y 0] + 8.0}] [column_x 4] [expr {[row_y 0] + 9.0}]
+
+# Take each bottom dummy to vss from the middle of its top plate
+for {set c 0} {$c < 8} {incr c} {
+    set x [expr {[column_x $c] + $cell_w / 2.0}]
+    set ty $track_y(a,vss)
+    drop $x [expr {$ty - 0.2}] [expr {[row_y 0] + 1.0}] [list $ty]
+    join_at a vss $x
+}
+
+# Exits of a unit: a jog from the plate's lower corner into the gap beside it, down through the
+# bottom row's gap, and down to the tracks; the n side mirrors the p side. Every unit has the same
+# exit, so C1 and C2 see the same wiring.
+proc exit_rect {layer side xc x0 y0 x1 y1} {
+    if {$side eq "n"} { set t [expr {2 * $xc - $x0}]; set x0 [expr {2 * $xc - $x1}]; set x1 $t }
+    rect $layer $x0 $y0 $x1 $y1
+}
+proc exit_x {side xc x} { return [expr {$side eq "p" ? $x : 2 * $xc - $x}] }
+foreach pair $array_nets c {1 2 3 4 5 6} {
+    lassign $pair top_net bottom_net
+    set side [expr {$c < 4 ? "p" : "n"}]
+    set x0 [column_x $c]; set y0 [row_y 1]; set xc [expr {$x0 + $cell_w / 2.0}]
+    set yb [expr {[row_y 0] - 1.6}]
+    # bottom plate: metal3 tab and lane, then metal4 from a via beside the lane
+    exit_rect metal3 $side $xc [expr {$x0 - 0.8}] [expr {$y0 - 0.8}] [expr {$x0 + 1.0}] [expr {$y0 + 0.5}]
+    exit_rect metal3 $side $xc [expr {$x0 - 0.8}] $yb [expr {$x0 - 0.4}] [expr {$y0 - 0.4}]
+    exit_rect metal3 $side $xc [expr {$x0 - 0.8}] $yb [expr {$x0 + 1.32}] [expr {$yb + 0.4}]
+    set xb [exit_x $side $xc [expr {$x0 + 1.12}]]
+    rect via3 [expr {$xb - 0.16}] [expr {$yb + 0.04}] [expr {$xb + 0.16}] [expr {$yb + 0.36}]
+    set ty $track_y(a,$bottom_net)
+    drop $xb [expr {$ty - 0.2}] [expr {$yb + 0.4}] [list $ty]
+    join_at a $bottom_net $xb
+    # top plate: metal4 jog and lane straight down to its track
+    exit_rect metal4 $side $xc [expr {$x0 - 0.8}] [expr {$y0 - 0.8}] [expr {$x0 + 1.2}] [expr {$y0 + 1.2}]
+    set xt [exit_x $side $xc [expr {$x0 - 0.6}]]
+    set ty $track_y(a,$top_net)
+    drop $xt [expr {$ty - 0.2}] [expr {$y0 - 0.8}] [list $ty]
+    join_at a $top_net $xt
+}
+
+# ---- booster capacitors ----------------------------------------------------------------------
+
+# Each booster's Cb stands under its column; its plates rise on metal4 to the d tracks
+foreach cap $caps {
+    lassign $cap name row cw x0
+    mim $name.cb $cw $x0 $cap_y
+    set ox [expr {$x0 + $cw / 2.0 + 0.93}]; set oy [expr {$cap_y + $cw / 2.0 + 0.2}]
+    set xt [expr {$ox - 0.2}]
+    set ty $track_y(d,[track_key $name.bt $row])
+    drop $xt [expr {$oy + $cw / 2.0 - 0.6}] [expr {$ty + 0.2}] [list $ty]
+    join_at d $name.bt $xt
+    set xb [expr {$ox + $cw / 2.0 + 0.67}]
+    set ty $track_y(d,[track_key $name.bb $row])
+    drop $xb [expr {$oy + $cw / 2.0}] [expr {$ty + 0.2}] [list $ty]
+    join_at d $name.bb $xb
+}
+
+# ---- risers ----------------------------------------------------------------------------------
+
+# Find the free x nearest to x for a metal4 riser over y0..y1, within lo..hi
+proc free_x {x y0 y1 lo hi} {
+    global metal4
+    for {set step 0} {$step < 400} {incr step} {
+        foreach sign {1 -1} {
+            set candidate [expr {$x + $sign * $step * 0.35}]
+            if {$candidate < $lo || $candidate > $hi} { continue }
+            set clear 1
+            foreach shape $metal4 {
+                lassign $shape sx0 sy0 sx1 sy1
+                if {$candidate + 0.5 > $sx0 && $candidate - 0.5 < $sx1 && $y1 + 0.3 > $sy0 && $y0 - 0.3 < $sy1} {
+                    set clear 0; break
+                }
+            }
+            if {$clear} { return $candidate }
+        }
+    }
+    error "no room for a riser near $x"
+}
+
+# Join each net that has tracks in more than one channel; a twin riser, open at its lower end,
+# gives each C1 bottom node the wiring of its C2 node's riser to the booster
+set twins {c2bp c1bp c2bn c1bn}
+set nets {}
+dict for {key xs} $points { lappend nets [lindex [split $key ,] 1] }
+foreach net [lsort -unique $nets] {
+    set heights {}; set xs {}; set found {}
+    foreach channel $channel_order {
+        if {[dict exists $points $channel,$net]} {
+            set key [track_key $net [expr {$channel in {b2 c1} ? "k1" : "k2"}]]
+            if {$channel eq "a" || $channel eq "b1"} { set key $net }
+            lappend heights $track_y($channel,$key)
+            lappend found $channel
+            lappend xs {*}[dict get $points $channel,$net]
+        }
+    }
+    if {[llength $found] < 2} { continue }
+    set mean [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set lo 0.5; set hi [expr {$ax0 + 138.0}]
+    if {[regexp {^(b\w+)\.} $net -> owner]} { lassign [dict get $columns_of $owner] lo hi; set lo [expr {$lo + 0.5}]; set hi [expr {$hi - 0.5}] }
+    set y0 [expr {[tcl::mathfunc::min {*}$heights] - 0.2}]
+    set y1 [expr {[tcl::mathfunc::max {*}$heights] + 0.2}]
+    set x [free_x $mean $y0 $y1 $lo $hi]
+    drop $x $y0 $y1 $heights
+    foreach channel $found { join_at $channel $net $x }
+    if {[dict exists $twins $net]} {
+        set twin [dict get $twins $net]
+        set ty $track_y(a,$twin)
+        set tx [free_x $x $y0 [expr {$ty + 0.2}] $lo $hi]
+        drop $tx $y0 [expr {$ty + 0.2}] [list $ty]
+        join_at a $twin $tx
+    }
+}
+
+# ---- tracks and ports ------------------------------------------------------------------------
+
+# Each net's track runs between its outermost points; a port's track in its highest channel runs
+# on to the left edge, where it is labelled
+set edge 0.3
+foreach port $ports { set port_channel($port) "" }
+foreach channel $channel_order {
+    foreach port $ports {
+        if {[dict exists $points $channel,$port] || ($channel eq "b1" && $port in $unused_ports)} {
+            set port_channel($port) $channel
+        }
+    }
+}
+foreach port $unused_ports { join_at b1 $port 3.0 }
+set extent [dict create]
+dict for {key xs} $points {
+    lassign [split $key ,] channel net
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    if {$net in $ports && $port_channel($net) eq $channel} { set x0 $edge }
+    dict set extent $key [list $x0 $x1]
+}
+
+# Give the C1 and C2 tracks of a side the same length
+foreach {one other} {c1bp c2bp c1bn c2bn c1tp c2tp c1tn c2tn} {
+    lassign [dict get $extent a,$one] a0 a1
+    lassign [dict get $extent a,$other] b0 b1
+    set both [list [expr {min($a0, $b0)}] [expr {max($a1, $b1)}]]
+    dict set extent a,$one $both
+    dict set extent a,$other $both
+}
+
+set used [dict create]
+dict for {key range} $extent {
+    lassign [split $key ,] channel net
+    lassign $range x0 x1
+    set row [expr {$channel in {b2 c1} ? "k1" : "k2"}]
+    set track [expr {$channel in {a b1} ? $net : [track_key $net $row]}]
+    set y $track_y($channel,$track)
+    foreach other [expr {[dict exists $used $channel,$track] ? [dict get $used $channel,$track] : {}}] {
+        lassign $other o0 o1 onet
+        if {$x0 < $o1 + 0.3 && $x1 > $o0 - 0.3} { error "tracks of $net and $onet overlap in $channel" }
+    }
+    dict lappend used $channel,$track [list $x0 $x1 $net]
+    rect metal3 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
+    if {$net in $ports && $port_channel($net) eq $channel} {
+        box values [on_grid $x0]um [on_grid [expr {$y - 0.2}]]um [on_grid [expr {$x0 + 1.0}]]um [on_grid [expr {$y + 0.2}]]um
+        label $net c metal3
+        port make
+    }
+}
+
+# ---- write -----------------------------------------------------------------------------------
+
+select top cell
+puts "cdn: [llength $terms] terminals, [dict size $extent] track segments"
+puts "cdn: bounding box [box values] (internal units of 5 nm)"
+file mkdir [file dirname $out]
+gds write $out
+puts "cdn: wrote $out"
+quit -noprompt
