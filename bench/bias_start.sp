@@ -52,7 +52,7 @@ vita rtrim_a trim_a 0
 xlok okl ok_a 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 rlok va okl 100k
 
-* The network loads vcm and vsum. Track from 0.25 us (the controller's WAKE), then from 1.5 us
+* The network loads vcm and vsum. Track from 0.25 us (the controller's WAKE), then from 2.5 us
 * 20 cycles of division and accumulation with the sign alternating, each line a gap of 2 ns
 * after the last as clkgen orders them. Inputs at vcm through 1 kohm; the outputs at vcm
 * through 1 kohm and the summing nodes on 20 pF (held at 0.25 V through 10 kohm) stand in for
@@ -69,14 +69,14 @@ rsvp svsrc sump_a 10k
 rsvn svsrc sumn_a 10k
 csp  sump_a 0 20p
 csn  sumn_a 0 20p
-vtk  tksrc 0 pwl(0 0 0.25u 0 0.2505u {vdd} 1.5u {vdd} 1.5005u 0)
-vrs  rssrc 0 pwl(0 0 0.252u 0 0.2525u {vdd} 1.498u {vdd} 1.4985u 0)
-vhd  hdsrc 0 pwl(0 0 1.504u 0 1.5045u {vdd})
-vc2r c2rsrc 0 pulse(0 {vdd} 1.502u 0.5n 0.5n 1.5n 100n 20)
-vtop topsrc 0 pulse(0 {vdd} 1.506u 0.5n 0.5n 43.5n 100n 20)
-vsh  shsrc 0 pulse(0 {vdd} 1.508u 0.5n 0.5n 43.5n 100n 20)
-vas  assrc 0 pulse(0 {vdd} 1.56u 0.5n 0.5n 39n 200n 10)
-vax  axsrc 0 pulse(0 {vdd} 1.66u 0.5n 0.5n 39n 200n 10)
+vtk  tksrc 0 pwl(0 0 0.25u 0 0.2505u {vdd} 2.5u {vdd} 2.5005u 0)
+vrs  rssrc 0 pwl(0 0 0.252u 0 0.2525u {vdd} 2.498u {vdd} 2.4985u 0)
+vhd  hdsrc 0 pwl(0 0 2.504u 0 2.5045u {vdd})
+vc2r c2rsrc 0 pulse(0 {vdd} 2.502u 0.5n 0.5n 1.5n 100n 20)
+vtop topsrc 0 pulse(0 {vdd} 2.506u 0.5n 0.5n 43.5n 100n 20)
+vsh  shsrc 0 pulse(0 {vdd} 2.508u 0.5n 0.5n 43.5n 100n 20)
+vas  assrc 0 pulse(0 {vdd} 2.56u 0.5n 0.5n 39n 200n 10)
+vax  axsrc 0 pulse(0 {vdd} 2.66u 0.5n 0.5n 39n 200n 10)
 rtk  tksrc tkin 100
 rrs  rssrc rsin 100
 rhd  hdsrc hdin 100
@@ -135,17 +135,17 @@ tran 0.5n 12.5u 0 1n
 * most one step (1 ns).
 let vddv = mean(v(va))
 
-* ---- case A: finals over 1.35..1.45 us, in track before the division steps ----
-meas tran iota avg i(vioa) from=1.35u to=1.45u
-meas tran ipre avg i(vipa) from=1.35u to=1.45u
-meas tran itrim avg i(vita) from=1.35u to=1.45u
-meas tran vcm0 avg v(vcm_a) from=1.35u to=1.45u
-meas tran vsum0 avg v(vsum_a) from=1.35u to=1.45u
-meas tran vota avg v(ota_a) from=1.35u to=1.45u
-meas tran ivdd avg i(vmba) from=1.35u to=1.45u
-meas tran iref avg i(vmrp) from=1.35u to=1.45u
-meas tran vrp avg v(vrefp_a) from=1.35u to=1.45u
-meas tran vrn avg v(vrefn_a) from=1.35u to=1.45u
+* ---- case A: finals over 2.35..2.45 us, in track before the division steps ----
+meas tran iota avg i(vioa) from=2.35u to=2.45u
+meas tran ipre avg i(vipa) from=2.35u to=2.45u
+meas tran itrim avg i(vita) from=2.35u to=2.45u
+meas tran vcm0 avg v(vcm_a) from=2.35u to=2.45u
+meas tran vsum0 avg v(vsum_a) from=2.35u to=2.45u
+meas tran vota avg v(ota_a) from=2.35u to=2.45u
+meas tran ivdd avg i(vmba) from=2.35u to=2.45u
+meas tran iref avg i(vmrp) from=2.35u to=2.45u
+meas tran vrp avg v(vrefp_a) from=2.35u to=2.45u
+meas tran vrn avg v(vrefn_a) from=2.35u to=2.45u
 meas tran ipdd avg i(vmba) from=0.05u to=0.19u
 meas tran ipdp avg i(vmrp) from=0.05u to=0.19u
 meas tran ipdn avg i(vmrn) from=0.05u to=0.19u
@@ -160,70 +160,70 @@ let iref_ua = abs(iref)*1e6
 let vcm_offset_mv = (vcm0 - (vrp + vrn)/2)*1e3
 let pd_current_ua = (abs(ipdd) + abs(ipdp) + abs(ipdn))*1e6
 
-* start: pd release (0.2 us) to 90% of the final ib_ota; the window's length (1.25 us) if it
+* start: pd release (0.2 us) to 90% of the final ib_ota; the window's length (2.25 us) if it
 * never gets there or ends below 5 uA
 let thr = 0.9*iota
-let mk = (time gt 0.2u) and (time le 1.45u) and (i(vioa) ge thr)
+let mk = (time gt 0.2u) and (time le 2.45u) and (i(vioa) ge thr)
 let t90 = vecmin(time + 1*(1 - mk))
 let start_us = (t90 - 0.2u)*1e6
-if t90 > 1.45u
-  let start_us = 1.25
+if t90 > 2.45u
+  let start_us = 2.25
 end
 if iota < 5u
-  let start_us = 1.25
+  let start_us = 2.25
 end
 
 * bias_ok: release to bias_ok above vdda/2; its trip as ib_ota in % of the final; the highest
 * bias_ok while ib_ota is below half its final (a false 'ok')
-let mk = (time gt 0.2u) and (time le 1.45u) and (v(ok_a) gt 0.5*vddv)
+let mk = (time gt 0.2u) and (time le 2.45u) and (v(ok_a) gt 0.5*vddv)
 let tok = vecmin(time + 1*(1 - mk))
 let bias_ok_us = (tok - 0.2u)*1e6
-if tok > 1.45u
-  let bias_ok_us = 1.25
+if tok > 2.45u
+  let bias_ok_us = 2.25
 end
 let iok = 0
-if tok < 1.45u
+if tok < 2.45u
   meas tran iok find i(vioa) at=$&tok
 end
 let ok_trip_pct = 100*iok/iota
 let ok_early_v = vecmax(v(ok_a)*((time gt 0.2u) and (i(vioa) lt 0.5*iota)))
 
 * settling within 1% (review R6): release to the first sample after the last one outside the band
-let mk = (time gt 0.2u) and (time le 1.45u) and (abs(i(vioa) - iota) gt 0.01*abs(iota))
+let mk = (time gt 0.2u) and (time le 2.45u) and (abs(i(vioa) - iota) gt 0.01*abs(iota))
 let tlast = vecmax(time*mk)
 let tnext = vecmin(time + 1*(time le tlast))
 let ib_settle_us = (tnext - 0.2u)*1e6
-let mk = (time gt 0.2u) and (time le 1.45u) and (abs(v(vsum_a) - vsum0) gt 0.01*abs(vsum0))
+let mk = (time gt 0.2u) and (time le 2.45u) and (abs(v(vsum_a) - vsum0) gt 0.01*abs(vsum0))
 let tlast = vecmax(time*mk)
 let tnext = vecmin(time + 1*(time le tlast))
 let vsum_settle_us = (tnext - 0.2u)*1e6
-let mk = (time gt 0.2u) and (time le 1.45u) and (abs(v(vcm_a) - vcm0) gt 0.01*abs(vcm0))
+let mk = (time gt 0.2u) and (time le 2.45u) and (abs(v(vcm_a) - vcm0) gt 0.01*abs(vcm0))
 let tlast = vecmax(time*mk)
 let tnext = vecmin(time + 1*(time le tlast))
 let vcm_settle_us = (tnext - 0.2u)*1e6
 
 * vcm through the division steps: its shift, averaged over the last ten cycles, and its worst
 * level where the tops open (49 ns into each cycle); the charge the network draws a cycle
-meas tran vcmc avg v(vcm_a) from=2.5u to=3.5u
+meas tran vcmc avg v(vcm_a) from=3.5u to=4.5u
 let vcm_shift_mv = (vcmc - vcm0)*1e3
-let mk = (time gt 1.5u) and (time lt 3.5u) and (abs((time - 1.5u)/100n - floor((time - 1.5u)/100n) - 0.49) lt 0.01)
+let mk = (time gt 2.5u) and (time lt 4.5u) and (abs((time - 2.5u)/100n - floor((time - 2.5u)/100n) - 0.49) lt 0.01)
 let vcm_open_mv = vecmax(abs(v(vcm_a) - vcm0)*mk)*1e3
-meas tran qcm integ i(vmcm) from=2.5u to=3.5u
+meas tran qcm integ i(vmcm) from=3.5u to=4.5u
 let vcm_load_pc = qcm/10*1e12
 
-* vsum: the first accumulation at 1.56 us, its peak and its recovery to 2 mV
-meas tran vpre avg v(vsum_a) from=1.52u to=1.555u
-meas tran vpk max v(vsum_a) from=1.56u to=1.65u
-meas tran vmn min v(vsum_a) from=1.56u to=1.65u
+* vsum: the first accumulation at 2.56 us, its peak and its recovery to 2 mV
+meas tran vpre avg v(vsum_a) from=2.52u to=2.555u
+meas tran vpk max v(vsum_a) from=2.56u to=2.65u
+meas tran vmn min v(vsum_a) from=2.56u to=2.65u
 let vsum_peak_mv = (vpk - vpre)*1e3
 if (vpre - vmn) > (vpk - vpre)
   let vsum_peak_mv = (vpre - vmn)*1e3
 end
-let mk = (time gt 1.56u) and (time le 1.655u) and (abs(v(vsum_a) - vpre) gt 2m)
+let mk = (time gt 2.56u) and (time le 2.655u) and (abs(v(vsum_a) - vpre) gt 2m)
 let tlast = vecmax(time*mk)
 let tnext = vecmin(time + 1*(time le tlast))
-let vsum_recover_ns = (tnext - 1.56u)*1e9
-if tlast < 1.56u
+let vsum_recover_ns = (tnext - 2.56u)*1e9
+if tlast < 2.56u
   let vsum_recover_ns = 0
 end
 
