@@ -46,7 +46,15 @@ actrl [drdy dsgn dpd drstn dclk]
 + [dsmp dready dvalid ddsub dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dt4 dt3 dt2 dt1 dt0 dcal dconv dtrk] ctrl
 .model ctrl d_cosim simulation="$ROOT/build/cosim/gaydiv_ctrl_cosim.so"
 * the controller's lines reach the macro 3 ns late (design review D8)
-adly [dtrk dconv dcal dsmp dt0 dt1 dt2 dt3 dt4] [etrk econv ecal esmp et0 et1 et2 et3 et4] ctrl_dly
+adly_trk dtrk etrk ctrl_dly
+adly_conv dconv econv ctrl_dly
+adly_cal dcal ecal ctrl_dly
+adly_smp dsmp esmp ctrl_dly
+adly_t0 dt0 et0 ctrl_dly
+adly_t1 dt1 et1 ctrl_dly
+adly_t2 dt2 et2 ctrl_dly
+adly_t3 dt3 et3 ctrl_dly
+adly_t4 dt4 et4 ctrl_dly
 .model ctrl_dly d_buffer(rise_delay=3n fall_delay=3n)
 about [etrk econv ecal esmp et0 et1 et2 et3 et4] [trk0 conv0 cal0 smp0 t00 t10 t20 t30 t40] out_br
 .model out_br dac_bridge(out_low=0 out_high={vccd} t_rise=0.3n t_fall=0.3n)
