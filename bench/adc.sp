@@ -78,12 +78,13 @@ btrim trim 0 v = v(mt0) + 2*v(mt1) + 4*v(mt2) + 8*v(mt3) + 16*v(mt4)
 .control
 set num_threads=1
 save v(pd) v(cal) v(conv) v(mvalid) v(code) v(trim) i(vdd) v(vdda) v(xadc.vcm) v(xadc.vsum)
-+ v(xadc.outp) v(xadc.outn) v(xadc.sump) v(xadc.sumn)
++ v(xadc.outp) v(xadc.outn) v(xadc.sump) v(xadc.sumn) i(vrp) i(vrn) v(xadc.xpre.gsp)
 tran 0.2n 7u 0 0.2n
 meas tran tpd when v(pd)=0.81 fall=1
 meas tran tv1 when v(mvalid)=0.5 rise=1
 meas tran tv2 when v(mvalid)=0.5 rise=2
 meas tran tv3 when v(mvalid)=0.5 rise=3
+meas tran tv4 when v(mvalid)=0.5 rise=4
 meas tran code1 find v(code) when v(mvalid)=0.5 fall=1
 meas tran code2 find v(code) when v(mvalid)=0.5 fall=2
 meas tran code3 find v(code) when v(mvalid)=0.5 fall=3
@@ -104,9 +105,21 @@ if e4 > code_error_lsb
   let code_error_lsb = e4
 end
 let wake_us = (tv1 - tpd) * 1e6
+* power: vdda and the reference, over the third conversion
 let pvdd = -i(vdd) * v(vdda)
+let pref = -i(vrp) * 1.3 - i(vrn) * 0.3
 meas tran pavg avg pvdd from=$&tv2 to=$&tv3
-let power_mw = pavg * 1e3
+meas tran prefavg avg pref from=$&tv2 to=$&tv3
+let pvdda_mw = pavg * 1e3
+let pref_mw = prefavg * 1e3
+let power_mw = pvdda_mw + pref_mw
+* the preamp's boosted input gate over its node, mid-way through the first and the fourth conversion
+let gboost = v(xadc.xpre.gsp) - v(xadc.outp)
+let tb1 = tv1 - 0.45e-6
+let tb4 = tv4 - 0.45e-6
+meas tran boost_first_v find gboost at=$&tb1
+meas tran boost_last_v find gboost at=$&tb4
+let boost_droop_mv = (boost_first_v - boost_last_v) * 1e3
 * the first search trial: one cycle after cal rises
 meas tran tcal when v(cal)=0.81 rise=1
 let tcal1 = tcal + 190e-9
@@ -121,7 +134,8 @@ let tc1 = tconv + 90e-9
 let tc9 = tconv + 890e-9
 meas tran sum_cm_c1 find scm at=$&tc1
 meas tran sum_cm_c9 find scm at=$&tc9
-print code1 code2 code3 code4 code_error_lsb wake_us power_mw trim_code
+print code1 code2 code3 code4 code_error_lsb wake_us power_mw pvdda_mw pref_mw trim_code
+print boost_first_v boost_last_v boost_droop_mv
 print vcm_cal vsum_cal ocm_cal sum_cm_c1 sum_cm_c9
 .endc
 .end

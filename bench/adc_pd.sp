@@ -1,11 +1,4 @@
-* adc_pd: vdda current of the whole Gaydiv circuit in power-down, from a transient
-*
-* The analog top and the controller (d_cosim) with pd held high and the clock running at its pins:
-* clkgen gates the clock, the controller holds every line low, bias, opamp and preamp are off. The
-* current is vdda's average over 1..2 us (an operating point is not used: a failed one silently
-* becomes a transient one and can leave latches undecided). Inputs at mid-scale through 1 kohm,
-* reference applied (vcm's divider draws from it, not from vdda).
-* Prints current_ua, plus the reference's current (iref_ua) for the datasheet.
+adc_pd: current in power-down entered mid-conversion after a wake, then the code after a re-wake
 
 .include ../netlist/gaydiv.spice
 
@@ -16,12 +9,15 @@ vrn vrn0 0 0.3
 rrn vrn0 vrefn 50
 vclk clk0 0 pulse(0 {vccd} 25n 0.5n 0.5n 49.5n 100n)
 rclk clk0 clk 50
-vpd pd0 0 {vccd}
+* released at 0.2 us, raised at 4.35 us (inside the second or third conversion), released at 6.35 us
+vpd pd0 0 pwl(0 {vccd} 200n {vccd} 200.5n 0 4350n 0 4350.5n {vccd} 6350n {vccd} 6350.5n 0)
 rpd pd0 pd 50
 vrst rstn 0 pwl(0 0 50n 0 50.5n {vccd})
-vip vip0 0 0.8
+* +200 mV differential: code 153
+vip vip0 0 0.9
+vin vin0 0 0.7
 rip vip0 vinp 1k
-rin vip0 vinn 1k
+rin vin0 vinn 1k
 
 xadc vinp vinn vrefp vrefn clk pd trk conv cal smp t0 t1 t2 t3 t4 sgn rdy vdda 0 gaydiv
 
@@ -53,14 +49,32 @@ rt2 t20 t2 200
 rt3 t30 t3 200
 rt4 t40 t4 200
 
+* ---- what the bench reads: code and valid as 0/1 V levels ----------------------------------------
+ameas [dd0 dd1 dd2 dd3 dd4 dd5 dd6 dd7 dvalid] [m0 m1 m2 m3 m4 m5 m6 m7 mvalid] meas_br
+.model meas_br dac_bridge(out_low=0 out_high=1 t_rise=0.2n t_fall=0.2n)
+bcode code 0 v = v(m0) + 2*v(m1) + 4*v(m2) + 8*v(m3) + 16*v(m4) + 32*v(m5) + 64*v(m6) + 128*v(m7)
+
 .control
 set num_threads=1
-save i(vdd) i(vrp)
-tran 0.5n 2u 0 0.5n
-meas tran idd avg i(vdd) from=1u to=2u
-meas tran irp avg i(vrp) from=1u to=2u
-let current_ua = abs(idd) * 1e6
-let iref_ua = abs(irp) * 1e6
-print current_ua iref_ua
+save i(vdd) i(vrp) i(vrn) v(pd) v(mvalid) v(code)
+tran 0.5n 9.6u 0 0.5n
+
+* current from vdda, vrefp and vrefn in the second microsecond of power-down
+meas tran idd avg i(vdd) from=5.35u to=6.35u
+meas tran irp avg i(vrp) from=5.35u to=6.35u
+meas tran irn avg i(vrn) from=5.35u to=6.35u
+let current_ua = (abs(idd) + abs(irp) + abs(irn)) * 1e6
+let ivdd_ua = abs(idd) * 1e6
+let iref_ua = (abs(irp) + abs(irn)) * 1e6
+
+* first code after the wake, and first code after the re-wake
+meas tran code_first find v(code) when v(mvalid)=0.5 fall=1
+meas tran tpd2 when v(pd)=0.81 fall=2
+meas tran tv_re when v(mvalid)=0.5 rise=1 td=6.35u
+meas tran code_re find v(code) when v(mvalid)=0.5 fall=1 td=6.35u
+let first_error_lsb = abs(code_first - 153)
+let pd_mid_error_lsb = abs(code_re - 153)
+let rewake_us = (tv_re - tpd2) * 1e6
+print current_ua ivdd_ua iref_ua code_first first_error_lsb code_re pd_mid_error_lsb rewake_us
 .endc
 .end

@@ -29,6 +29,10 @@ vtrk trk0 0 pwl(0 0 20n 0 20.5n {vccd} 1026n {vccd} 1026.3n 0 1926n 0 1926.3n {v
 rtrk trk0 trk 200
 vconv conv0 0 pwl(0 0 1026n 0 1026.3n {vccd} 1926n {vccd} 1926.3n 0 2026n 0 2026.3n {vccd})
 rconv conv0 conv 200
+* smp: the track cycle that ends each conversion's sampling
+vsmp smp0 0 pwl(0 0 926n 0 926.3n {vccd} 1026n {vccd} 1026.3n 0 1926n 0 1926.3n {vccd} 2026n {vccd}
++ 2026.3n 0)
+rsmp smp0 smp 200
 vcal cal0 0 pwl(0 0 300n 0 300.3n {vccd} 500n {vccd} 500.3n 0)
 rcal cal0 cal 200
 vt4 t40 0 {vccd}
@@ -44,7 +48,7 @@ vin vin0 0 pwl(0 0.7 1500n 0.7 1505n 0.9)
 rip vip0 vinp 1k
 rin vin0 vinn 1k
 
-xadc vinp vinn vrefp vrefn clk pd trk conv cal t0 t1 t2 t3 t4 sgn rdy vdda 0 gaydiv
+xadc vinp vinn vrefp vrefn clk pd trk conv cal smp t0 t1 t2 t3 t4 sgn rdy vdda 0 gaydiv
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ Changes to a port list are made here first, with the reason.
 | vdda | {vdd}: 1.62 / 1.8 / 1.98 V | every transistor block |
 | vss | 0 | one ground |
 | vrefp, vrefn | 1.30 V, 0.30 V | from the bench, each through a source impedance |
-| vcm | 0.80 V | res_high_po divider between vrefp and vrefn in `bias`, decoupled, on in power-down |
+| vcm | 0.80 V | a 2 x 125 kohm res_high_po divider between vrefp and vrefn in `bias` (at most 4.4 uA) and a vdda-powered unity buffer; both are off in power-down |
 | vsum | 0.25 V nominal | summing-node level, made and buffered in `bias` |
 | logic | vss..vdda | every phase and control line between blocks; `_b` is the complement |
 
@@ -38,7 +38,7 @@ that pin (pin voltage stays at or above 0.45 V at ss_cold) and mirrors from it.
 | ib_ota | 20 uA | ota |
 | ib_pre | 10 uA | preamp (tail) |
 | ib_trim | 10 uA | preamp (trim DAC reference) |
-| bias_ok | logic, high once the reference current is above about 70% of its final value | clkgen, controller |
+| bias_ok | logic, high once the reference current is above about 70% of its final value and vdda is above about 1.55 V | clkgen, controller |
 
 In power-down (pd high, pd_b low) every block draws no current from vdda: gates at their rails.
 
@@ -47,11 +47,12 @@ In power-down (pd high, pd_b low) every block draws no current from vdda: gates 
 | block | ports |
 |---|---|
 | cdn | vinp vinn vrefp vrefn vcm vsum sump sumn outp outn rst rst_b trk trk_b sh sh_b tc1 tc1_b top top_b c2r c2r_b as as_b ax ax_b hold hold_b vdda vss |
-| ota | sump sumn outp outn vcm ib c1 c1_b c2 c2_b pd vdda vss |
+| ota | sump sumn outp outn vcm ib az az_b c1 c1_b c2 c2_b pd vdda vss |
 | preamp | inp inn outp outn vcm cal cal_b t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b ib_pre ib_trim pd vdda vss |
 | latch | inp inn strobe q q_b vdda vss |
+| gaydiv (analog top) | vinp vinn vrefp vrefn clk pd trk conv cal smp t0 t1 t2 t3 t4 sgn rdy vdda vss |
 | bias | pd pd_b vrefp vrefn vcm vsum ib_ota ib_pre ib_trim bias_ok vdda vss |
-| clkgen | clk pd trk conv cal t0 t1 t2 t3 t4 q q_b bias_ok rst rst_b trkp trkp_b sh sh_b tc1 tc1_b top top_b c2r c2r_b as as_b ax ax_b hold hold_b c1 c1_b c2 c2_b strobe calp calp_b tp0 tp1 tp2 tp3 tp4 tp0_b tp1_b tp2_b tp3_b tp4_b sgn rdy pd_a pd_a_b vdda vss |
+| clkgen | clk pd trk conv cal smp t0 t1 t2 t3 t4 q q_b bias_ok az az_b rst rst_b trkp trkp_b sh sh_b tc1 tc1_b top top_b c2r c2r_b as as_b ax ax_b hold hold_b c1 c1_b c2 c2_b strobe calp calp_b tp0 tp1 tp2 tp3 tp4 tp0_b tp1_b tp2_b tp3_b tp4_b sgn rdy pd_a pd_a_b vdda vss |
 
 `cdn` adds `rst` to the plan's list: the summing-node reset opens before the input switches
 (bottom-plate sampling), so it needs its own line; and `tc1`: C1's top sits at vcm in track while
@@ -73,9 +74,10 @@ the buffered power-down to the analog blocks.
 
 | line | when |
 |---|---|
-| rst | trk, opening first at trk's fall (bottom-plate sampling) |
-| trkp | trk, opening a gap after rst: input switches, C1 to the reference, output short |
-| c2r | in conversion from H's start + gap to + 2 gaps: C2's bottom to vcm, its top floating |
+| az | trk, opening at clk's fall in the last track cycle (smp high): the opamp's auto-zero |
+| rst | trk, opening a gap after az, still before the rising edge that ends track: the sampling instant |
+| trkp | trk, opening a gap after the rising edge: input switches, C1 to the reference |
+| c2r | in conversion (and with smp) from H's start + gap to + 2 gaps, never with as or ax: C2's bottom to vcm, its top floating |
 | tc1 | trk, and top: C1's top to vcm |
 | top | in conversion from H's start + 3 gaps to clk's fall: C2's top to vcm |
 | sh | in conversion from H's start + 4 gaps to clk's fall + gap: C1 and C2 bottoms joined |
@@ -84,9 +86,10 @@ the buffered power-down to the analog blocks.
 | as / ax | trk (as: C2 empty), and in conversion from clk's fall + 5 ns to clk's rise - gap, by sgn |
 | hold | conv, closing a gap after trkp opens |
 | c1 / c2 | SC CMFB phases: c1 in H, c2 in L, non-overlapping, running whenever not in power-down |
+| calp | cal or trk: the preamp's inputs rest on vcm, and its boosters recharge, in every track phase |
 
-The controller sets trk, conv, cal and t at the rising edge; conversion: cycle 0 trk, cycles 1..9
-conv. Decision k (k = 1..8: b(8-k); 9: dsub) is the sgn that the controller samples at the rising
+The controller sets trk, conv, cal, smp and t at the rising edge; conversion: cycle 0 trk and smp,
+cycles 1..9 conv. Decision k (k = 1..8: b(8-k); 9: dsub) is the sgn that the controller samples at the rising
 edge that starts cycle k+1.
 
 ## Benches
