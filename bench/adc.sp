@@ -1,16 +1,4 @@
-* adc: the whole Gaydiv circuit and its controller (d_cosim): wake from power-down, trim, four codes
-*
-* Every analog block as transistors (netlist/gaydiv.spice), the controller (rtl/gaydiv_ctrl.sv,
-* compiled by `make cosim`) in the transient through d_cosim. pd is released at 200 ns; the
-* controller wakes, calibrates and converts back to back. The input steps through -600, -200, +200
-* and +600 mV differential, to the next value at each `valid` (a two-bit counter of the bench), so
-* each of the first four conversions samples one value whatever the wake time.
-* Prints: code_error_lsb (worst |code - expected| of 51, 102, 153, 204), wake_us (pd's fall to the
-* first valid), power_mw (vdda power over one whole conversion, the second to the third valid), and
-* the codes, the trim code reached, vcm, vsum and the opamp's output common mode at the first search
-* trial, and the summing nodes' common mode in cycles 1 and 9 of the first conversion.
-* Sources: inputs through 1 kohm, reference through 50 ohm, clock and pd through 50 ohm with 0.5 ns
-* edges; the controller's lines leave its bridges through 200 ohm (a logic cell's output).
+adc: wake, trim and four conversions of the whole circuit
 
 .include ../netlist/gaydiv.spice
 

@@ -1,19 +1,4 @@
-ota_loop: opamp loop gain in the accumulate state, cdn as feedback, preamp as load (DM and CMFB loops)
-* The ota drives cdn (hold, as high; rst, trk, sh, tc1, top, c2r, ax low, each through 1 kohm) and the
-* preamp (cal low, trim code 15). AC analysis, three runs on one operating point:
-*  1. DM voltage injection, 2. DM current injection: a probe (vz in series, iz into the network side)
-*     in each output line; Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), gives the
-*     differential loop gain (pm_deg, ugf_mhz); A0 = -(oa_p - oa_n)/(sump - sumn) at 100 Hz.
-*  3. CM current injection into both outputs: the CMFB's return ratio about the pfet loads' gm,
-*     T_cm = gm vctrl / (i - gm vctrl), with vctrl = v(xota.ctrl) (cm_pm_deg, cm_ugf_mhz).
-* The loops are broken at DC: 1 TH inductors hold the summing nodes at vsum and the outputs at
-* vcm, so the operating point is the track state's. The CMFB is held in c2 (Cr joined to Cs, the
-* larger sensing ratio: its averaged equivalent for the loop's dynamics). Charge-held nodes get
-* their DC through 1 TH inductors, open in AC: ctrl at vbr (the SC CMFB's settled state with the
-* outputs at vcm), and the boosted gates (cdn's hold, the ota's c2 switches) at node + 0.85 vdda.
-* Also prints gain_margin_db, t0db (loop gain at 100 Hz), dc_gain_db (A0) and cm_t1m (the CM loop's
-* gain at 1 MHz; below ~100 kHz off-switch leakage, not the SC refresh, holds ctrl in this AC view).
-* The DC inductors reach internal nets by name (xota.ctrl/vbr/gop/gon, xcdn.ghd_p/ghd_n).
+ota_loop: opamp differential and CMFB loop gain in accumulation
 
 .param vb = {0.8 + 0.85*vdd}
 

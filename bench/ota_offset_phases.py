@@ -6,85 +6,69 @@ import sys
 GAP = 2.0
 EDGE = 0.3
 PERIOD = 100
-TRACK_END = 1000
+TRACK_END = 600
+SECOND_TRACK = 500
+CYCLES = 9
 ACCUMULATIONS = 8
 HIGH = "{vdd}"
-LOW_SHIFT = "{-vdd}"
 
 
-def pair(lines, name, sources, sources_b, note):
-    """Write a line and its complement, each a chain of sources through 100 ohm."""
+def line(lines, name, spans, note):
+    """Write a line high over each (start, stop) span, and its complement, each through 100 ohm."""
     lines.append(f"* {note}")
-    for suffix, chain in (("", sources), ("_b", sources_b)):
-        line = name + suffix
-        previous = "0"
-        for index, source in enumerate(chain):
-            node = f"{line}_s{index}"
-            lines.append(f"v{line}{index} {node} {previous} {source}")
-            previous = node
-        lines.append(f"r{line} {previous} {line} 100")
-
-
-def high_until(stop, start=0):
-    """A line high from start to stop, and its complement."""
-    if start > 0:
-        rise = f"{start}n 0 {start + EDGE}n {HIGH}"
-        fall = f"{start}n {HIGH} {start + EDGE}n 0"
-        return (f"pwl(0 0 {rise} {stop}n {HIGH} {stop + EDGE}n 0)",
-                f"pwl(0 {HIGH} {fall} {stop}n 0 {stop + EDGE}n {HIGH})")
-    return (f"pwl(0 {HIGH} {stop}n {HIGH} {stop + EDGE}n 0)",
-            f"pwl(0 0 {stop}n 0 {stop + EDGE}n {HIGH})")
-
-
-def pulses(start, width, count=None):
-    """A pulse train of one period, endless without a count, and its complement."""
-    tail = f"{PERIOD}n" if count is None else f"{PERIOD}n {count}"
-    return (f"pulse(0 {HIGH} {start}n {EDGE}n {EDGE}n {width}n {tail})",
-            f"pulse({HIGH} 0 {start}n {EDGE}n {EDGE}n {width}n {tail})")
+    for suffix, (low, high) in (("", ("0", HIGH)), ("_b", (HIGH, "0"))):
+        points = [f"0 {high if spans[0][0] <= 0 else low}"]
+        for start, stop in spans:
+            if start > 0:
+                points += [f"{start:g}n {low}", f"{start + EDGE:g}n {high}"]
+            points += [f"{stop:g}n {high}", f"{stop + EDGE:g}n {low}"]
+        lines.append(f"v{name}{suffix} {name}{suffix}_s 0 pwl({' '.join(points)})")
+        lines.append(f"r{name}{suffix} {name}{suffix}_s {name}{suffix} 100")
 
 
 def main():
     lines = []
     boost_start = 40
-    az_open = TRACK_END - PERIOD / 2 + 0.5
-    rst_open = az_open + GAP
-    division_width = PERIOD / 2 - 3 * GAP - EDGE
-    accumulation_width = PERIOD / 2 - 5 - GAP - EDGE
-    phase_width = PERIOD / 2 - GAP - EDGE
+    half = PERIOD / 2
+    conversion_length = CYCLES * PERIOD
+    starts = [TRACK_END, TRACK_END + conversion_length + SECOND_TRACK]
+    track_starts = [0, TRACK_END + conversion_length]
 
-    # track: auto-zero, summing nodes and C2's empty state from the start
-    az, az_b = high_until(az_open)
-    pair(lines, "az", [az], [az_b], "az: auto-zero, opens at the clock's fall in the last track cycle")
-    rst, rst_b = high_until(rst_open)
-    pair(lines, "rst", [rst], [rst_b], "rst: summing nodes at vsum, opens a gap after az")
+    # track: auto-zero and reset open before the edge that ends it; inputs and references a gap after
+    az = [(t, s - half + 0.5) for t, s in zip(track_starts, starts)]
+    rst = [(t + GAP if t else 0, s - half + 0.5 + GAP) for t, s in zip(track_starts, starts)]
+    trk = [(t + GAP if t else boost_start, s + GAP) for t, s in zip(track_starts, starts)]
+    line(lines, "az", az, "az: auto-zero, opens at the clock's fall in the last track cycle")
+    line(lines, "rst", rst, "rst: summing nodes at vsum, opens a gap after az")
+    line(lines, "trk", trk, "trk: inputs and references, opens a gap after the edge")
 
-    # track: boosted switches once their caps have charged
-    trk, trk_b = high_until(TRACK_END + GAP, boost_start)
-    pair(lines, "trk", [trk], [trk_b], "trk: inputs and references, opens a gap after the edge")
+    # conversions: flip, then a division in every clock-high and an accumulation in every clock-low
+    line(lines, "hold", [(s + 2 * GAP, s + conversion_length) for s in starts],
+         "hold: closes two gaps after the edge, opens as the conversion ends")
+    rises = [s + k * PERIOD for s in starts for k in range(CYCLES)]
+    line(lines, "c2r", [(r + GAP, r + 2 * GAP - EDGE) for r in rises],
+         "c2r: C2's bottom to vcm, from the edge + g to + 2g")
+    line(lines, "top", [(r + 3 * GAP, r + half - EDGE) for r in rises],
+         "top: C2's top to vcm, from the edge + 3g to the clock's fall")
+    line(lines, "sh", [(r + 4 * GAP, r + half + GAP) for r in rises],
+         "sh: C1 and C2 bottoms joined, from the edge + 4g to the fall + g")
+    line(lines, "tc1", sorted(trk + [(r + 3 * GAP, r + half - EDGE) for r in rises]),
+         "tc1 = trk or top")
 
-    # conversion: flip, empty divisions
-    hold_at = TRACK_END + 2 * GAP
-    pair(lines, "hold", [f"pwl(0 0 {hold_at}n 0 {hold_at + EDGE}n {HIGH})"],
-         [f"pwl(0 {HIGH} {hold_at}n {HIGH} {hold_at + EDGE}n 0)"],
-         "hold: closes two gaps after the edge")
-    c2r, c2r_b = pulses(TRACK_END + GAP, GAP - EDGE, 9)
-    pair(lines, "c2r", [c2r], [c2r_b], "c2r: C2's bottom to vcm, from the edge + g to + 2g")
-    top, top_b = pulses(TRACK_END + 3 * GAP, division_width, 9)
-    pair(lines, "top", [top], [top_b], "top: C2's top to vcm, from the edge + 3g to the clock's fall")
-    pair(lines, "tc1", [trk, top], [trk_b, top_b, f"dc {LOW_SHIFT}"], "tc1 = trk or top")
-    pair(lines, "sh", ["dc 0"], [f"dc {HIGH}"], "sh: held open, so that C1 keeps its charge")
-
-    # accumulations: all straight, C2 empty in track
-    acc, acc_b = pulses(TRACK_END + 55, accumulation_width, ACCUMULATIONS)
-    pair(lines, "as", [rst, acc], [rst_b, acc_b, f"dc {LOW_SHIFT}"],
-         "as: C2 empty in track, then eight straight accumulations from the fall + 5 ns")
-    pair(lines, "ax", ["dc 0"], [f"dc {HIGH}"], "ax: crossed accumulation, never")
+    # accumulations: conversion A all straight, conversion B all crossed; C2 empty (as) in track
+    accumulate = [[(s + k * PERIOD + half + 5, s + (k + 1) * PERIOD - GAP - EDGE)
+                   for k in range(ACCUMULATIONS)] for s in starts]
+    line(lines, "as", sorted(rst + accumulate[0]),
+         "as: C2 empty in track, then conversion A's eight straight accumulations")
+    line(lines, "ax", accumulate[1], "ax: conversion B's eight crossed accumulations")
 
     # CMFB: both phases run throughout
-    c1, c1_b = pulses(GAP, phase_width)
-    pair(lines, "c1", [c1], [c1_b], "c1: CMFB phase 1, clock high less a gap")
-    c2, c2_b = pulses(PERIOD / 2 + GAP, phase_width)
-    pair(lines, "c2", [c2], [c2_b], "c2: CMFB phase 2, clock low less a gap")
+    end = starts[1] + conversion_length + PERIOD
+    cycles = range(int(end // PERIOD))
+    line(lines, "c1", [(k * PERIOD + GAP, (k + 1) * PERIOD - half - EDGE) for k in cycles],
+         "c1: CMFB phase 1, clock high less a gap")
+    line(lines, "c2", [(k * PERIOD + half + GAP, (k + 1) * PERIOD - EDGE) for k in cycles],
+         "c2: CMFB phase 2, clock low less a gap")
 
     sys.stdout.write("\n".join(lines) + "\n")
 

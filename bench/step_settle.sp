@@ -1,16 +1,4 @@
-* step_settle: settling of the flip, the largest division and the largest accumulation of each sign
-*
-* The whole analog top (network, opamp, preamp and latch as its load, clkgen, bias) with the
-* controller's lines played by the bench (trk, conv, cal; trim code 16) through 200 ohm. As after a
-* wake-up, cal is high for 200 ns in track: the preamp's input switches charge their boosters while
-* cal is high, and stay open without it (failure F19).
-* Conversion A samples +200 mV (r0 > 0: the first accumulation is crossed, -0.5 V), conversion B
-* -200 mV (straight, +0.5 V). Each step's settling time is from the phase's start to the last time
-* the residue (or, for the division, C2's differential voltage) is more than LSB/4 = 1.95 mV from its
-* value at the phase's end.
-* Prints settle_ns (the worst of the four), each step's time, the signed steps (step_x_mv,
-* step_s_mv: expected -500 and +500), and the division ratio of divisions 1 and 2 (div_ratio,
-* expected 0.5) with its error in percent.
+step_settle: settling of the flip, a division and both accumulations
 
 .include ../netlist/gaydiv.spice
 

@@ -1,15 +1,4 @@
-* switch_ron: on-resistance of each switch class of the network over its node range (design review R2)
-*
-* Each class is built as in netlist/cdn.spice, with the network's own booster (cdn_boost) and device
-* sizes, and 10 uA is forced through it from a node held at a set voltage; Ron = drop / 10 uA at
-* 80 ns, after the phase rose at 20 ns (a booster needs the transient: its capacitor is open at DC).
-*   trk:  boosted nfet W 4 um tracking its own node (input, hold), node 0.3..1.3 V
-*   vcm:  boosted nfet W 0.84 um with its gate lifted from vcm (share; tops and short alike), 0.55..1.05 V
-*   low:  nfet W 2 um, gate at vdda (summing reset, accumulation, vrefn), 0.2..0.45 V
-*   high: pfet W 4 um, gate at vss (vrefp), 1.25..1.35 V
-* One idle network is instantiated so that its file, which holds cdn_boost, is part of the run.
-* Prints ron_CLASS_NODE_ohm for each point and ron_CLASS_max_ohm, the worst of each class.
-* Run: signoff sim signoff/gaydiv.toml switch_ron --corner ss_cold, and --corner ff_hot --at vdd=1.62.
+switch_ron: on-resistance of each switch class
 
 vdd vdda 0 {vdd}
 vph ph0 0 pwl(0 0 20n 0 20.3n {vdd})

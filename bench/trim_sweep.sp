@@ -1,15 +1,4 @@
-Trim sweep: preamp trip point (outp = outn) at each forced trim code, cal low, latch as its load
-* The input switches are nfets with boosted gates, on while cal is low; a DC solution has no charge
-* on their boost capacitors (at ss_cold it left them open), so each code is one short transient that
-* starts in cal (input boosters charged), drops cal at 20 ns, and from 150 ns ramps the
-* differential input up across a window and back down (150 ns each way). The trip is the mean of the
-* input at the rising and at the falling zero crossing of outp - outn, so the preamp's lag cancels.
-* Code 0 first over -150..+50 mV (coarse), then every code, 0 included, over +-6 mV about the trip
-* extrapolated from the codes before. Prints range_mv (the lesser of the two directions about the
-* code-15.5 midpoint), step_mv (mean step, codes 0..31), the untrimmed trip (mean of codes 15 and
-* 16), the gain at that trip (output slope over input slope on the rising ramp), the output CM, the
-* vdda current at the trip, and the largest |gate - input| at a trip (switch_err_uv: a closed input
-* switch leaves microvolts; an open one tens of millivolts).
+trim_sweep: preamp trip at each forced trim code
 
 vdd vdda 0 {vdd}
 * the latch on its own supply: a DC op may leave its SR latch at the metastable point, whose

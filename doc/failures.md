@@ -231,12 +231,26 @@ extracted layout.
 - Fix: not found yet. The loop is not landed; it waits for the network's share of the residue to
   be mended. Listed in signoff/pending (`review-s1-opamp-offset`).
 
-## F22: the opamp's output common mode moves with mismatch (ota; work in progress)
+## F22: the opamp's output common mode is off vcm in track (ota)
 
-- Seen: the same first cut at ff_hot, 20 seeds: the track-state output CM +19..+131 mV off vcm,
-  which lifted the summing nodes to 0.31..0.35 V in conversion.
-- Cause: most likely the small CMFB replica (1.25/0.35 um), not confirmed.
-- Fix: not done. It also decides whether the comparator bench may leave the opamp out.
+- Seen: the auto-zeroed opamp at ff_hot, 20 seeds: the track-state output CM +19..+131 mV off vcm,
+  which lifted the summing nodes to 0.31..0.35 V in conversion. Without mismatch, adc prints the
+  output CM at the first search trial as 0.734 / 0.812 / 0.905 V at ss_cold / tt / ff_hot, and
+  ota_offset with a 3 us track (settled) -41 / +25 / +81 mV (signoff sim, 2026-12-24).
+- Cause: the switched-capacitor CMFB holds out_cm - vcm = ctrl - vbr, so any error of the replica
+  that makes vbr shows in full. The replica (a 1.25/0.35 pfet diode fed by a copy of the first
+  stage's load) balances at tt only, because its devices see other drain voltages than the real
+  ones. With the replica made exact (below), about -100 mV remain, which is the CMFB's own charge:
+  its switches' injection and the boosted gates' feedthrough into Cr and ctrl.
+- Tried, none landed (scratch copies, ota_offset at ss_cold and ff_hot, 2026-12-24):
+  1. Cr's ctrl-side plate kept on ctrl, to make the CMFB integrate. ctrl then has no DC path and
+     keeps its charge, so the outputs ran to the rails (-759 / +896 mV).
+  2. The replica's drain held at vcm by a small OTA (nfet pair 10/1, 0.5 pF on vbr). Cr's refresh
+     kicks vbr every cycle, and the replica's drain, with a gain of 30..100, swings 0.12..1.18 V:
+     a limit cycle, CM -97..-117 mV.
+  3. With 2, Cr 60 fF and the output-side switches at W 0.42: -97 / -54 mV.
+- Fix: not found. It decides whether the comparator bench may leave the opamp out (it may not while
+  the CM is more than 10 mV off vcm), and it sets the followers' level at ss_cold (F27).
 
 ## F23: a comparator bench at 4.4 minutes a run (cmp_trim; work in progress)
 
@@ -274,3 +288,12 @@ extracted layout.
     planted fault is caught again at tt.
 - Still open: vcm shifts 4.5..5.4 mV under the network's charge, and the block draws 108 uA at tt
   against its 60 uA budget. The change is not landed, since it was not run in the whole circuit.
+
+## F26: a vector d_buffer in the whole-circuit decks (adc, adc_pd)
+
+- Seen: `signoff sim` (2026-12-24): ngspice stopped with "Scalar connection expected, [ found" on the
+  line that delays the controller's nine lines by 3 ns.
+- Cause: d_buffer is a scalar code model; only some XSPICE models take vector ports.
+- Fix: one d_buffer a line. adc then gave the codes 51, 102, 153, 205 at tt, 50, 102, 153, 205 at
+  ss_cold and 51, 102, 153, 204 at ff_hot (signoff sim, 2026-12-24).
+

@@ -94,8 +94,35 @@ edge that starts cycle k+1.
 
 ## Benches
 
-Plain ngspice decks in `bench/NAME.sp`: a title line, the blocks as the next stage loads them,
-supplies from `{vdd}` (and `{vccd}` for logic levels), sources through a real impedance with real
-edges, `.control` with `set num_threads=1`, one analysis, and figures printed as `name = number` in
-the row's unit. No `.lib`, no seed, no `.temp`. Run one with
+Each bench is a plain ngspice deck in `bench/NAME.sp`: a title line, the blocks as their next stage
+loads them, supplies from `{vdd}` (and `{vccd}` for logic levels), sources through a real impedance
+with real edges, `.control` with `set num_threads=1`, and figures printed as `name = number` in the
+row's unit. A deck has no `.lib`, no seed and no `.temp`. You run one with
 `signoff sim signoff/gaydiv.toml NAME --corner tt`.
+
+| bench | what it holds | what it prints |
+|---|---|---|
+| adc | the analog top and the controller (d_cosim, built by `make cosim`); pd released at 200 ns; the input steps through -600, -200, +200 and +600 mV at each `valid` | code_error_lsb against 51, 102, 153 and 204; wake_us from pd's fall to the first valid; power_mw over the third conversion (vdda and the reference, also apart as pvdda_mw and pref_mw); the trim code; vcm, vsum and the output CM at the first search trial; the preamp's boosted gate over its node in the first and fourth conversion |
+| adc_pd | the same, with +200 mV in; pd raised at 4.35 us (inside a conversion) and released at 6.35 us | current_ua from vdda, vrefp and vrefn in the second microsecond of power-down; the first code and the first code after the re-wake (pd_mid_error_lsb) |
+| track_flip | the same; an 8 mV shift of one opamp load (ngspice `alter` of delvto) sets the track-state output, and the first conversion samples +-1 mV of the other sign | wrong_decisions, and the track output, r0 and the preamp's output at the strobe of each run |
+| step_settle | the analog top with the controller's lines played by the bench (trim code 16; cal high 200 ns in track) | settle_ns, the worst of the flip, division 1 and the first accumulation of each sign, each to LSB/4; the signed steps; the division ratio |
+| ota_offset | opamp, network and preamp; 0.6 us of track with the auto-zero closed, then two conversions of zero (inputs at vcm, real references), one with all eight accumulations straight and one with all crossed, 0.5 us of track between them | offset_mv: the mean of the two final residues over nine, in which the reference's part cancels and the offset's does not; reference_mv; the summing nodes' own difference; the track-state output and its CM |
+| ota_loop | opamp, network in accumulation and preamp, AC on the track state's operating point (1 TH inductors break the loops at DC and give charge-held nodes their level) | pm_deg and ugf_mhz from Middlebrook's double injection, cm_pm_deg from a CM current injection, dc_gain_db |
+| ota_headroom | opamp, network and preamp through a conversion of +0.99 V with the phases from bench sources | margin_mv, the least Vds - Vdsat of the telescopic stage and the nulling pair at the end of every half-cycle, with the device and time; margin_slew_mv with slewing included |
+| trim_sweep | preamp and latch; each code is a short transient that starts in cal and ramps the input up and down | range_mv, step_mv, the untrimmed trip, the gain and the output CM at the trip |
+| bias_start | bias with the real receivers and the network; pd release and a slow vdda ramp | start_us, vcm and vsum under the network's charge, the level of vdda at which bias_ok rises, the power-down currents |
+| switch_ron | each switch class as in the network, with its own booster, carrying 10 uA from a node held at a set level | ron_CLASS_max_ohm for each class |
+| cmp_trim | bias, preamp, latch, clkgen and the controller's search | offset_trimmed_mv and offset_untrimmed_mv |
+
+Notes that a reader of a deck would not expect:
+
+- A boosted switch needs a transient: at DC its capacitor carries no charge and the switch is open.
+  This is why trim_sweep, switch_ron and the power-down current use short transients, never an
+  operating point.
+- The preamp's input switches charge their boosters while `calp` is high (cal or track). A bench
+  that plays the controller holds cal high for 200 ns in track first (failure F19).
+- trim_sweep takes the trip as the mean of the rising and the falling ramp's crossings, so the
+  preamp's lag cancels.
+- ota_loop holds the CMFB in c2, where Cr joins Cs: the larger sensing ratio, the averaged loop's
+  equivalent. Below about 100 kHz, leakage and not the refresh holds ctrl in that AC view.
+- switch_ron is run at ss_cold and at ff_hot with vdda at 1.62 V (`make switch_ron`).
