@@ -189,7 +189,7 @@ def main():
         print(f"stress: error: {error}", file=sys.stderr)
         return 1
 
-    # List the worst devices and every one above the limit
+    # List the worst devices, the worst of each block and every device above --over
     order = np.argsort(-worst, kind="stable")
     def describe(row):
         return (f"{devices[row][0]}  {PAIRS[pair[row]][0]} {worst[row]:.4f} V "
