@@ -77,7 +77,8 @@ class Stress(unittest.TestCase):
         self.assertIn("over: xadc.xcdn.xmshn  Vgs 2.1000 V at 1.5000 us", output)
 
     def test_worst_in_both_orders(self):
-        # Listed worst first and worst last; values swapped between devices and between times
+        # Listed worst first and worst last; values swapped between devices and between times.
+        # order_first.lst has a deck title beginning with m, which is no device.
         for listing in ("order_first.lst", "order_last.lst"):
             self.check(case(listing), case("order.raw"), 1.85, "xb", "Vds", 0.002)
             self.check(case(listing), case("order_swap.raw"), 1.85, "xa", "Vds", 0.001)
