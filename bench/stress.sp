@@ -17,8 +17,8 @@ vrst rstn 0 pwl(0 0 50n 0 50.5n {vccd})
 * input: +1.3 V differential through the wake and the first conversion, -0.2 V from its valid on
 * The over-range value puts the pins at 1.45 and 0.15 V, past the 0.30..1.30 V span, so that the
 * outputs swing to their limits and the normal conversion's track starts far from vcm. A -1.3 V
-* conversion would swap the halves' roles at the inputs and outputs; it is left out to keep the run
-* near its time budget.
+* conversion in its place gave the same worst device and the same devices above 1.98 V (scratch run,
+* ff_hot, 2026-12-24), so it is left out to keep the run near its time budget.
 acnt0 dc0n dvalid NULL NULL dc0 dc0n cnt_ff
 acnt1 dc1n dc0n NULL NULL dc1 dc1n cnt_ff
 .model cnt_ff d_dff(clk_delay=0.1n set_delay=0.1n reset_delay=0.1n rise_delay=0.1n fall_delay=0.1n)
@@ -70,8 +70,11 @@ bcode code 0 v = v(m0) + 2*v(m1) + 4*v(m2) + 8*v(m3) + 16*v(m4) + 32*v(m5) + 64*
 set num_threads=1
 
 * record every node, and write the devices and the waveforms for scripts/stress.py
+* Steps of at most 0.5 ns: 0.2 and 0.1 ns gave the same worst device, figure (within 0.4 mV) and set
+* of devices above 1.98 V in 1.4 and 1.9 times the run time (scratch runs, ff_hot, 2026-12-24).
+* Peaks of single fast edges scatter by up to 75 mV at any of the three steps.
 save all
-tran 0.2n 3.75u 0 0.2n
+tran 0.2n 3.75u 0 0.5n
 listing e > stress_devices.txt
 set filetype=binary
 write stress.raw
