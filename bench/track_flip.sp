@@ -69,9 +69,11 @@ meas tran trk_a find r at=$&ttrk
 meas tran r0_a find r at=$&tr0
 meas tran p_a find p at=$&tr0
 meas tran sgn_a find v(sgn) at=$&tsg
-let trk_a_mv = trk_a * 1e3
-let r0_a_mv = r0_a * 1e3
-let p_a_mv = p_a * 1e3
+* keep run a's figures: the next tran starts a new plot
+set trk_a_mv = "$&trk_a"
+set r0_a_mv = "$&r0_a"
+set p_a_mv = "$&p_a"
+set sgn_a = "$&sgn_a"
 
 * run b: the same nfet 8 mV high (track output about +50 mV), r0 = -1 mV
 alter @m.xadc.xota.xm7a.msky130_fd_pr__nfet_01v8[delvto] = 0.008
@@ -91,6 +93,11 @@ meas tran sgn_b find v(sgn) at=$&tsg
 let trk_b_mv = trk_b * 1e3
 let r0_b_mv = r0_b * 1e3
 let p_b_mv = p_b * 1e3
+
+let trk_a_mv = $trk_a_mv * 1e3
+let r0_a_mv = $r0_a_mv * 1e3
+let p_a_mv = $p_a_mv * 1e3
+let sgn_a = $sgn_a
 
 * count the wrong decisions: sgn high for r0 > 0
 let wrong_decisions = 0

@@ -79,23 +79,23 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
    * - D1
      - opamp offset integrated by C2: |DNL| 1.06 LSB at 2.1 mV
      - serious
-     - open: an auto-zero loop exists as work in progress; it nulls the opamp to 0.05 mV (20 seeds, ss_cold and ff_hot) but is not landed
-     - ota_offset (project row, not landed)
+     - the opamp is auto-zeroed in track through nfet followers and a small pfet nulling pair; open while ota_offset misses (F21)
+     - ota_offset (project row, 20 seeds at ss_cold and ff_hot)
    * - D2
      - undefined track state: trimmed offset up to 209 mV (F18)
      - serious
-     - open: the output short goes with the auto-zero loop
+     - the output short is gone; the auto-zero loop and the CMFB hold the outputs in track; open while the CM is off vcm (F22) and offset_trimmed is not met
      - offset_trimmed, 20 seeds at every corner
    * - D3
      - vcm's divider draws 40 uA from the reference, in power-down too
      - serious
-     - open: a 5 uA divider off in power-down with a vdda buffer
-     - pd_current summing vdda, vrefp and vrefn; codes
+     - vcm from a 2 x 125 kohm divider (at most 4.4 uA) and a vdda-powered buffer, both off in power-down
+     - adc_pd's current_ua sums vdda, vrefp and vrefn (0.447 uA at ff_hot); adc prints the reference's power apart (pref_mw)
    * - D4
      - oxide overstress in switches boosted from vcm (2.43 V, 2.02 V at ff_hot)
      - serious
-     - open: the short goes; the n-side share switch gets its own booster with a 0.75 vdda lift (Vgs 1.90 V at 0.30 V, scratch run at ff_hot, 2026-12-24)
-     - stress (project row, not built yet)
+     - the short is gone; the n-side share switch has its own booster with a 0.75 vdda lift
+     - stress (project row)
    * - D5
      - cmp_trim takes the preamp's zero crossing, not the latch's trip
      - serious
@@ -104,23 +104,23 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
    * - D6
      - the preamp's input boosters are never refreshed
      - serious
-     - open: the preamp rests on vcm in every track phase (clkgen ``calp = cal or trk``), not landed
-     - adc at ff_hot printing the boosted gate at the first and last conversion (not built yet)
+     - the preamp rests on vcm and its boosters recharge in every track phase (clkgen ``calp = cal or trk``)
+     - adc prints the boosted gate over its node in the first and the fourth conversion (boost_first_v, boost_last_v)
    * - D7
      - power-down measured only from a cold start; boosters on in it
      - minor
-     - open: adc_pd to enter power-down after a wake and a conversion
+     - adc_pd enters power-down inside a conversion after a wake; clkgen forces every phase, so every booster, off in power-down
      - adc_pd
    * - D8
      - ``c2r`` races ``as`` through the controller's delay
      - minor
-     - open: ``c2r`` gated by ``as`` and ``ax``, and kept whole by the controller's ``smp``; not landed
-     - adc with 3 ns on the controller's lines
+     - ``c2r`` gated by ``as`` and ``ax``, and kept whole by the controller's ``smp``
+     - adc with 3 ns on the controller's lines, at every corner
    * - D9
      - benches not loaded by their next stage
      - minor
-     - open: real receivers in bias_start, the divider as designed in ota_loop and trim_sweep
-     - bias_start, ota_loop, trim_sweep
+     - bias_start has the real receivers and the network; ota_loop and trim_sweep still take vcm from a source (open)
+     - bias_start; ota_loop, trim_sweep
    * - D10
      - phase lines decoded, not registered
      - minor
@@ -129,18 +129,18 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
    * - D11
      - power-down mid-conversion stops ngspice ("timestep too small")
      - serious
-     - open: every node a defined level in power-down
-     - a whole-circuit run with pd raised mid-conversion (not built yet)
+     - every floating node of the opamp gets a pull-down in power-down; pd raised inside a conversion simulates at the default settings
+     - adc_pd and the project row pd_mid (the code after the re-wake)
    * - D12
      - a code flagged valid below the supply range
      - minor
-     - open: bias_ok to wait for vdda of about 1.55 V
-     - bias_start's slow vdda ramp
+     - bias_ok waits for vdda: a supply detector holds it low below about 1.55 V
+     - bias_start's slow vdda ramp prints the trip: 1.538 / 1.562 / 1.547 V at tt / ss_cold / ff_hot
    * - A1
      - a nulling pair has no headroom with its gates at 0.8 V
      - serious
-     - the work-in-progress loop reaches a small pfet pair through nfet followers (outputs shifted to 0.06..0.34 V)
-     - ota_headroom including the nulling pair; ota_offset at ss_cold (not landed)
+     - nfet followers shift the outputs to 0.06..0.34 V for a small pfet nulling pair
+     - ota_headroom including the nulling pair (103 mV at ss_cold); ota_offset at ss_cold
    * - A2
      - "largest voltage across any terminals" fails every boosted switch
      - serious
@@ -149,13 +149,13 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
    * - A3
      - the MSB decision does not fit cycle 1
      - serious
-     - open: az and rst open before the rising edge (clkgen, work in progress), and the preamp rests on vcm in track
-     - step_settle's case r0 = +-1 mV after -+50 mV in track (not built yet)
+     - az opens at the clock's fall in the last track cycle and rst a gap later, both before the rising edge; the preamp rests on vcm in track, so the track-state output never reaches it
+     - the project row track_flip (r0 = +-1 mV after -+50 mV in track, ss_cold)
    * - A4
      - auto-zero switches boosted from vcm see outputs far from vcm
      - serious
-     - the work-in-progress loop's switches pass nodes below 0.45 V: plain nfets, no boost
-     - stress with a wake and an over-range conversion (not built yet)
+     - the loop's switches pass nodes below 0.45 V: plain nfets, no boost
+     - stress with a wake and an over-range conversion
    * - A5
      - CI time over 30 minutes on 8 cores
      - serious
