@@ -6,7 +6,7 @@ SHELL := /bin/bash
 COSIM := build/cosim/gaydiv_ctrl_cosim.so
 RTL := rtl/gaydiv_ctrl.sv rtl/gaydiv_ctrl_cosim.sv
 
-.PHONY: all cosim adc switch_ron test clean
+.PHONY: all cosim adc switch_ron stress script-tests test clean
 
 all: cosim
 
@@ -32,11 +32,20 @@ switch_ron:
 	signoff sim signoff/gaydiv.toml switch_ron --corner ss_cold
 	signoff sim signoff/gaydiv.toml switch_ron --corner ff_hot --at vdd=1.62
 
-# The project's test command. The measurements are ngspice decks, so there are no measurement
-# scripts of the project's own to test. signoff's verdict decides the exit status (OPEN exits 0,
-# FAIL 1); the pending list is printed whatever it says.
+# The stress figure's script, on small inputs of its own (tests/cases/stress).
+script-tests:
+	python3 tests/test_stress.py
+
+# The stress row alone: the whole circuit at ff_hot.
+stress: cosim
+	signoff sim signoff/gaydiv.toml stress --corner ff_hot --out build/signoff/stress
+
+# The project's test command: the script's tests, then signoff on every configuration. signoff's
+# verdict decides the exit status (OPEN exits 0, FAIL 1); the pending list is printed whatever it
+# says.
 test: cosim
 	@status=0; \
+	$(MAKE) --no-print-directory script-tests || status=1; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
