@@ -249,8 +249,12 @@ extracted layout.
      kicks vbr every cycle, and the replica's drain, with a gain of 30..100, swings 0.12..1.18 V:
      a limit cycle, CM -97..-117 mV.
   3. With 2, Cr 60 fF and the output-side switches at W 0.42: -97 / -54 mV.
+  4. With 2, 100 kohm from the replica's drain to vcm (to lower that node's impedance) and no
+     0.5 pF: vbr still swings 0.30..0.67 V in track, CM -100..-129 mV at ss_cold, ff_hot and tt.
 - Fix: not found. It decides whether the comparator bench may leave the opamp out (it may not while
-  the CM is more than 10 mV off vcm), and it sets the followers' level at ss_cold (F27).
+  the CM is more than 10 mV off vcm), and it sets the followers' level at ss_cold (F27). An
+  amplifier-held replica needs a loop analysis (AC on the replica loop with Cr's refresh) before it
+  can be tried again.
 
 ## F23: a comparator bench at 4.4 minutes a run (cmp_trim; work in progress)
 
@@ -297,3 +301,35 @@ extracted layout.
 - Fix: one d_buffer a line. adc then gave the codes 51, 102, 153, 205 at tt, 50, 102, 153, 205 at
   ss_cold and 51, 102, 153, 204 at ff_hot (signoff sim, 2026-12-24).
 
+
+## F27: the first decision after a track-state output of the other sign, at ss_cold (track_flip)
+
+- Seen: track_flip at ss_cold (signoff sim, 2026-12-24), the whole circuit with the controller's
+  calibration, one opamp load shifted 8 mV with ngspice `alter` (delvto):
+  - shifted down, the track-state output ran to -1615 mV, and r0 was -20.6 mV at the strobe
+    instead of +1 mV;
+  - shifted up, the track output was -63 mV instead of about +50 mV (it is +52.7 mV at tt), and the
+    preamp's output was +12.6 mV at the strobe for r0 = -1.48 mV.
+  Both decisions were wrong: wrong_decisions = 2.
+- Cause: at ss_cold the output CM in track sits 66 mV below vcm (F22), so the nfet followers put
+  the nulling gates near 0.07 V and their sinks leave saturation. The auto-zero loop then has too
+  little gain and range to null 8 mV. The second decision most likely shows a trimmed comparator
+  offset above 1.5 mV at the output CM of conversion, which is not the CM it was trimmed at.
+- Fix: not done. It needs the output CM held at vcm (F22). The row stays listed as a miss.
+
+## F28: overstress at ff_hot, 2.58 V (stress)
+
+- Seen: stress at ff_hot (signoff sim, 2026-12-24): 662 of 821 MOS above 1.98 V at some instant;
+  the worst is bias's start-up device xms3, Vgd 2.58 V at 0.021 us. Every switch that findings D4
+  and A4 name (input, hold, tops, share, c2r, the auto-zero) stays at or below 1.79 V.
+- Causes, by group:
+  - bias: the start-up node su dips to -0.60 V for 2 ns at pd's fall; the vcm buffer's mirror gates
+    float up to 2.24 V for about 100 ns while vcm rises from 0 V;
+  - clkgen: the L = 1 um delay inverters overshoot 0.23..0.39 V at every edge, and stack nodes of
+    NAND3 and NOR gates sit 0.5 V outside the rails for up to 1.7 us;
+  - boosters: their internal nodes dip to -0.2 V at turn-on (up to 2.20 V);
+  - ordinary edges of logic and phase lines pass a rail by up to 0.1 V for tens of ps (367
+    devices), so the logic fails a 1.98 V bar on its own.
+- Fix: not done. The bias and clkgen items have plain fixes (a capacitor on su, mirror gates held at
+  vdda until the pair conducts, the toggling input next to the rail in each stack); the edge
+  overshoot needs softer edges. Listed as a miss.
