@@ -35,7 +35,7 @@ step_settle, which runs it with the network, stands for it.
 | step_settle | division ratio error, % | -0.002 | +0.029 | +0.025 | +0.038 | |
 
 No block stopped working at a crossing, and every locked row that these benches carry holds there.
-Two figures are worth noting:
+Three figures are worth noting:
 
 - ss_hot_low gives the slowest settling (12.4 ns) and the highest on-resistance of every switch
   class. It is still half the settle row's limit.
