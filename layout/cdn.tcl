@@ -12,7 +12,7 @@ cellname rename cdn cdn
 
 set pitch 1.6
 set track_pitch 0.7
-set ax0 2.0
+set ax0 2.3
 
 proc on_grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
@@ -33,14 +33,16 @@ proc mos {row type cx y0 w l src gate drn} {
     set h [expr {$l / 2.0}]
     rect $diff [expr {$cx - $h - 0.29}] $y0 [expr {$cx + $h + 0.29}] $y1
     rect poly [expr {$cx - $h}] [expr {$y0 - 0.11}] [expr {$cx + $h}] [expr {$y1 + 0.13}]
-    rect poly [expr {$cx - 0.165}] [expr {$y0 - 0.44}] [expr {$cx + 0.165}] [expr {$y0 - 0.11}]
-    rect pc [expr {$cx - 0.085}] [expr {$y0 - 0.36}] [expr {$cx + 0.085}] [expr {$y0 - 0.19}]
-    rect locali [expr {$cx - 0.165}] [expr {$y0 - 0.36}] [expr {$cx + 0.165}] [expr {$y0 - 0.19}]
-    rect mcon [expr {$cx - 0.085}] [expr {$y0 - 0.36}] [expr {$cx + 0.085}] [expr {$y0 - 0.19}]
-    rect metal1 [expr {$cx - 0.145}] [expr {$y0 - 0.52}] [expr {$cx + 0.145}] [expr {$y0 - 0.16}]
-    rect metal2 [expr {$cx - 0.13}] [expr {$y0 - 0.52}] [expr {$cx + 0.13}] [expr {$y0 - 0.2}]
-    rect via1 [expr {$cx - 0.13}] [expr {$y0 - 0.49}] [expr {$cx + 0.13}] [expr {$y0 - 0.23}]
-    lappend terms [list $gate $cx down $row [expr {$y0 - 0.52}]]
+    # Set the gate contact 0.25 um below the diffusion: a pfet's needs 0.235 um to its p+ implant
+    set g [expr {$y0 - 0.25}]
+    rect poly [expr {$cx - 0.165}] [expr {$g - 0.25}] [expr {$cx + 0.165}] [expr {$y0 - 0.11}]
+    rect pc [expr {$cx - 0.085}] [expr {$g - 0.17}] [expr {$cx + 0.085}] $g
+    rect locali [expr {$cx - 0.165}] [expr {$g - 0.17}] [expr {$cx + 0.165}] $g
+    rect mcon [expr {$cx - 0.085}] [expr {$g - 0.17}] [expr {$cx + 0.085}] $g
+    rect metal1 [expr {$cx - 0.145}] [expr {$g - 0.33}] [expr {$cx + 0.145}] [expr {$g + 0.03}]
+    rect metal2 [expr {$cx - 0.13}] [expr {$g - 0.33}] [expr {$cx + 0.13}] [expr {$g - 0.01}]
+    rect via1 [expr {$cx - 0.13}] [expr {$g - 0.3}] [expr {$cx + 0.13}] [expr {$g - 0.04}]
+    lappend terms [list $gate $cx down $row [expr {$g - 0.33}]]
     foreach sx [list [expr {$cx - $h - 0.145}] [expr {$cx + $h + 0.145}]] net [list $src $drn] {
         rect $cont [expr {$sx - 0.085}] [expr {$y0 + 0.06}] [expr {$sx + 0.085}] [expr {$y1 - 0.06}]
         rect locali [expr {$sx - 0.085}] [expr {$y0 - 0.02}] [expr {$sx + 0.085}] [expr {$y1 + 0.02}]
@@ -50,6 +52,20 @@ proc mos {row type cx y0 w l src gate drn} {
         rect via1 [expr {$sx - 0.13}] [expr {$y1 + 0.06}] [expr {$sx + 0.13}] [expr {$y1 + 0.32}]
         lappend terms [list $net $sx up $row [expr {$y1 + 0.03}]]
     }
+}
+
+# Draw a bare n-diffusion of one source's size (0.29 um by w), whose stub rises
+proc junction {row cx y0 w net} {
+    global terms
+    set y1 [expr {$y0 + $w}]
+    rect ndiff [expr {$cx - 0.145}] $y0 [expr {$cx + 0.145}] $y1
+    rect ndc [expr {$cx - 0.085}] [expr {$y0 + 0.06}] [expr {$cx + 0.085}] [expr {$y1 - 0.06}]
+    rect locali [expr {$cx - 0.085}] [expr {$y0 - 0.02}] [expr {$cx + 0.085}] [expr {$y1 + 0.02}]
+    rect mcon [expr {$cx - 0.085}] [expr {$y0 + 0.06}] [expr {$cx + 0.085}] [expr {$y1 - 0.06}]
+    rect metal1 [expr {$cx - 0.115}] $y0 [expr {$cx + 0.115}] $y1
+    rect metal1 [expr {$cx - 0.13}] [expr {$y1 - 0.1}] [expr {$cx + 0.13}] [expr {$y1 + 0.35}]
+    rect via1 [expr {$cx - 0.13}] [expr {$y1 + 0.06}] [expr {$cx + 0.13}] [expr {$y1 + 0.32}]
+    lappend terms [list $net $cx up $row [expr {$y1 + 0.03}]]
 }
 
 # Draw a substrate or well tap, 1 um tall, whose stub rises
@@ -91,6 +107,7 @@ proc row_items {row x y0 items} {
         switch $kind {
             n { mos $row n $x $y0 $a $b $c $d $e }
             p { mos $row p $x $y0 $a $b $c $d $e; lappend island $x $a }
+            junction { junction $row $x $y0 $a $b }
             ptap { tap $row p $x $y0 $a }
             ntap { tap $row n $x $y0 $a; lappend island $x 1.0 }
             gap { set x [expr {$x + $a}]; continue }
@@ -139,55 +156,38 @@ set columns {
 }
 set column_width 27.6
 
-# Main switches of the p side, from the outer edge to the middle; the n side mirrors them.
-# Each C1 bottom node carries the junctions that the C2 node carries, in the same widths.
-set main_p {
-    {ptap vss}
-    {n 2 0.15 vsum rst sump}
-    {n 4 0.15 vinp gin_p ap}
-    {n 4 0.15 outp ghd_p ap}
-    {ptap vss}
-    {n 2 0.15 c2tp as sump}
-    {n 2 0.15 c2tp ax sumn}
-    {n 1 0.15 vcm gtop c2tp}
-    {n 1 0.15 vcm gtc1 c1tp}
-    {ptap vss}
-    {n 1 0.15 vcm vss c1bp}
-    {n 2 0.15 vsum vss c1bp}
-    {n 2 0.15 vsum vss c1bp}
-    {n 0.84 0.15 c1bp gshp c2bp}
-    {n 2 0.15 c2bp as vsum}
-    {n 2 0.15 c2bp ax vsum}
-    {n 1 0.15 c2bp grs_p vcm}
-    {ptap vss}
-    {gap 0.8}
-    {p 1 0.18 vrefp trk_b c1bp}
-    {p 1 0.18 c2bp vdda vrefp}
-    {ntap vdda}
-}
-set main_n {
-    {ptap vss}
-    {n 2 0.15 vsum rst sumn}
-    {n 4 0.15 vinn gin_n an}
-    {n 4 0.15 outn ghd_n an}
-    {ptap vss}
-    {n 2 0.15 c2tn as sumn}
-    {n 2 0.15 c2tn ax sump}
-    {n 1 0.15 vcm gtop c2tn}
-    {n 1 0.15 vcm gtc1 c1tn}
-    {ptap vss}
-    {n 1 0.15 vcm vss c1bn}
-    {n 2 0.15 vsum vss c1bn}
-    {n 2 0.15 vsum vss c1bn}
-    {n 0.84 0.15 c1bn gshn c2bn}
-    {n 2 0.15 c2bn as vsum}
-    {n 2 0.15 c2bn ax vsum}
-    {n 1 0.15 c2bn grs_n vcm}
-    {ptap vss}
-    {gap 0.8}
-    {n 0.5 0.15 vrefn trk c1bn}
-    {n 0.5 0.15 c2bn vss vrefn}
-    {ptap vss}
+# Main switches of one side, from the outer edge to the middle; the n side is drawn mirrored.
+# Each C1 bottom node carries the junctions that its C2 node carries, in the same widths, and a
+# bare n-diffusion (item junction) stands in for the source of the C2 node's booster switch.
+proc main_row {s} {
+    set o [dict get {p n n p} $s]
+    if {$s eq "p"} {
+        set reference {{p 1 0.18 vrefp trk_b c1bp} {p 1 0.18 c2bp vdda vrefp} {ntap vdda}}
+    } else {
+        set reference {{n 0.5 0.15 vrefn trk c1bn} {n 0.5 0.15 c2bn vss vrefn} {ptap vss}}
+    }
+    return [list \
+        {ptap vss} \
+        [list n 2 0.15 vsum rst sum$s] \
+        [list n 4 0.15 vin$s gin_$s a$s] \
+        [list n 4 0.15 out$s ghd_$s a$s] \
+        {ptap vss} \
+        [list n 2 0.15 c2t$s as sum$s] \
+        [list n 2 0.15 c2t$s ax sum$o] \
+        [list n 1 0.15 vcm gtop c2t$s] \
+        [list n 1 0.15 vcm gtc1 c1t$s] \
+        {ptap vss} \
+        [list junction 1.0 c1b$s] \
+        [list n 1 0.15 vcm vss c1b$s] \
+        [list n 2 0.15 vsum vss c1b$s] \
+        [list n 2 0.15 vsum vss c1b$s] \
+        [list n 0.84 0.15 c1b$s gsh$s c2b$s] \
+        [list n 2 0.15 c2b$s as vsum] \
+        [list n 2 0.15 c2b$s ax vsum] \
+        [list n 1 0.15 c2b$s grs_$s vcm] \
+        {ptap vss} \
+        {gap 0.8} \
+        {*}$reference]
 }
 
 # Mirror a device list about the middle: reverse it and swap each device's source and drain
@@ -213,6 +213,17 @@ proc track_key {net row} {
     return $net
 }
 
+# Track of a net in a channel. Channel d holds the capacitors of both booster rows, so a booster's
+# net there takes its own row's track.
+proc track_of {channel net} {
+    global booster_row
+    if {$channel in {a b1}} { return $net }
+    if {$channel in {b2 c1}} { return [track_key $net k1] }
+    if {$channel eq "d" && [regexp {^(b\w+)\.} $net -> owner]} {
+        return [track_key $net [dict get $booster_row $owner]]
+    }
+    return [track_key $net k2]
+}
 
 # Width that a row of items takes
 proc row_length {items} {
@@ -228,21 +239,22 @@ proc row_length {items} {
 
 # Draw the three rows and record terminals, booster capacitors and n-wells
 proc draw_rows {y_k2 y_k1 y_m} {
-    global terms columns column_width ax0 main_p main_n caps nwells columns_of pitch middle
+    global terms columns column_width ax0 caps nwells columns_of booster_row pitch middle
     set terms {}; set caps {}; set nwells {}
-    set columns_of [dict create]
+    set columns_of [dict create]; set booster_row [dict create]
     foreach column $columns index {0 1 2 3 4} {
         set cx0 [expr {$ax0 + $index * $column_width}]
         foreach spec $column row {k1 k2} y0 [list $y_k1 $y_k2] capx {1.0 14.0} {
             lassign $spec name ref g on on_b cw
             booster $row [expr {$cx0 + 1.0}] $y0 b$name $ref $g $on $on_b
             dict set columns_of b$name [list $cx0 [expr {$cx0 + $column_width}]]
+            dict set booster_row b$name $row
             lappend caps [list b$name $row $cw [expr {$cx0 + $capx}]]
         }
     }
-    set left [expr {$middle - 1.5 - [row_length $main_p] + $pitch}]
-    row_items m $left $y_m $main_p
-    row_items m [expr {$middle + 1.5}] $y_m [mirrored $main_n]
+    set left [expr {$middle - 1.5 - [row_length [main_row p]] + $pitch}]
+    row_items m $left $y_m [main_row p]
+    row_items m [expr {$middle + 1.5}] $y_m [mirrored [main_row n]]
 }
 
 # ---- channels --------------------------------------------------------------------------------
@@ -271,6 +283,14 @@ foreach cap $caps {
 }
 lappend keys(b1) {*}$unused_ports
 
+# Give each C1 bottom node a twin track in every channel where its C2 node has one
+set twins {c2bp c1bp c2bn c1bn}
+dict for {original twin} $twins {
+    foreach channel $channel_order {
+        if {$original in $keys($channel) && $twin ni $keys($channel)} { lappend keys($channel) $twin }
+    }
+}
+
 # Order the C1 and C2 tracks of a side next to each other, so that they see equal wiring
 set preferred {sump sumn ap an c1bp c2bp c1bn c2bn c1tp c2tp c1tn c2tn}
 foreach channel $channel_order {
@@ -291,7 +311,7 @@ proc stack {channel y} {
     return [expr {$y - $track_pitch}]
 }
 set cap_y 0.5
-set top [stack d 9.0]
+set top [stack d 9.5]
 set y_k2 [expr {$top + 1.4}]
 set top [stack c2 [expr {$y_k2 + 1.5 + 0.35 + 0.9}]]
 set top [stack c1 [expr {$top + 1.4}]]
@@ -339,6 +359,8 @@ proc stub {x y_from y_track} {
 # Draw a vertical metal4 wire with a via down to metal3 at each listed height
 proc drop {x y0 y1 vias} {
     global metal4
+    # Snap the centre first: a via3 rounded below 0.32 um gets no cut in the GDS
+    set x [on_grid $x]
     rect metal4 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
     lappend metal4 [list [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1]
     foreach y $vias {
@@ -359,9 +381,12 @@ foreach term $terms {
 set unit 15.8
 set cell_w 16.2
 set cell_h 17.66
-set gap 1.2
-proc column_x {c} { global ax0 cell_w gap; return [expr {$ax0 + $c * ($cell_w + $gap)}] }
-proc row_y {r} { global ay0 cell_h gap; return [expr {$ay0 + $r * ($cell_h + $gap)}] }
+set row_gap 1.2
+# Columns stand 1.8 um apart so that two metal4 lanes pass between the bottom-plate strips
+set column_gap 1.8
+set array_x0 [expr {$middle - (8 * $cell_w + 7 * $column_gap) / 2.0}]
+proc column_x {c} { global array_x0 cell_w column_gap; return [expr {$array_x0 + $c * ($cell_w + $column_gap)}] }
+proc row_y {r} { global ay0 cell_h row_gap; return [expr {$ay0 + $r * ($cell_h + $row_gap)}] }
 
 set count 0
 for {set r 0} {$r < 3} {incr r} {
@@ -383,12 +408,12 @@ dummy_short 7 1
 # the bottom row (the other bottom gaps carry the exits)
 for {set c 0} {$c < 7} {incr c} {
     set x [expr {[column_x $c] + $cell_w}]
-    rect metal3 $x [expr {[row_y 2] + 8.0}] [expr {$x + $gap}] [expr {[row_y 2] + 9.0}]
+    rect metal3 $x [expr {[row_y 2] + 8.0}] [expr {$x + $column_gap}] [expr {[row_y 2] + 9.0}]
 }
 foreach c {0 7} {
     foreach r {0 1} {
         set y [expr {[row_y $r] + $cell_h}]
-        rect metal3 [expr {[column_x $c] + 7.6}] $y [expr {[column_x $c] + 8.6}] [expr {$y + $gap}]
+        rect metal3 [expr {[column_x $c] + 7.6}] $y [expr {[column_x $c] + 8.6}] [expr {$y + $row_gap}]
     }
 }
 rect metal3 [expr {[column_x 3] + $cell_w}] [expr {[row_y 0] + 8.0}] [column_x 4] [expr {[row_y 0] + 9.0}]
@@ -401,9 +426,10 @@ for {set c 0} {$c < 8} {incr c} {
     join_at a vss $x
 }
 
-# Exits of a unit: a jog from the plate's lower corner into the gap beside it, down through the
-# bottom row's gap, and down to the tracks; the n side mirrors the p side. Every unit has the same
-# exit, so C1 and C2 see the same wiring.
+# Exits of a unit, both on metal4 and down the gap on the unit's outer side: the bottom plate from
+# its strip along the top edge to the gap's far lane, the top plate from its lower corner to the
+# near lane. The n side mirrors the p side, and every unit has the same exits, so C1 and C2 see the
+# same wiring. Metal3 keeps out of the gaps: it must stand 1.34 um from another unit's plate.
 proc exit_rect {layer side xc x0 y0 x1 y1} {
     if {$side eq "n"} { set t [expr {2 * $xc - $x0}]; set x0 [expr {2 * $xc - $x1}]; set x1 $t }
     rect $layer $x0 $y0 $x1 $y1
@@ -413,21 +439,21 @@ foreach pair $array_nets c {1 2 3 4 5 6} {
     lassign $pair top_net bottom_net
     set side [expr {$c < 4 ? "p" : "n"}]
     set x0 [column_x $c]; set y0 [row_y 1]; set xc [expr {$x0 + $cell_w / 2.0}]
-    set yb [expr {[row_y 0] - 1.6}]
-    # bottom plate: metal3 tab and lane, then metal4 from a via beside the lane
-    exit_rect metal3 $side $xc [expr {$x0 - 0.8}] [expr {$y0 - 0.8}] [expr {$x0 + 1.0}] [expr {$y0 + 0.5}]
-    exit_rect metal3 $side $xc [expr {$x0 - 0.8}] $yb [expr {$x0 - 0.4}] [expr {$y0 - 0.4}]
-    exit_rect metal3 $side $xc [expr {$x0 - 0.8}] $yb [expr {$x0 + 1.32}] [expr {$yb + 0.4}]
-    set xb [exit_x $side $xc [expr {$x0 + 1.12}]]
-    rect via3 [expr {$xb - 0.16}] [expr {$yb + 0.04}] [expr {$xb + 0.16}] [expr {$yb + 0.36}]
+    set far [expr {$x0 - $column_gap + 0.46}]
+    set near [expr {$x0 - 0.46}]
+
+    # bottom plate: strip to the far lane
+    exit_rect metal4 $side $xc [expr {$far - 0.2}] [expr {$y0 + 17.16}] [expr {$x0 + 1.0}] [expr {$y0 + 17.64}]
+    set xb [exit_x $side $xc $far]
     set ty $track_y(a,$bottom_net)
-    drop $xb [expr {$ty - 0.2}] [expr {$yb + 0.4}] [list $ty]
+    drop $xb [expr {$ty - 0.2}] [expr {$y0 + 17.64}] [list $ty]
     join_at a $bottom_net $xb
-    # top plate: metal4 jog and lane straight down to its track
-    exit_rect metal4 $side $xc [expr {$x0 - 0.8}] [expr {$y0 - 0.8}] [expr {$x0 + 1.2}] [expr {$y0 + 1.2}]
-    set xt [exit_x $side $xc [expr {$x0 - 0.6}]]
+
+    # top plate: lower corner to the near lane
+    exit_rect metal4 $side $xc [expr {$near - 0.2}] [expr {$y0 + 0.1}] [expr {$x0 + 1.2}] [expr {$y0 + 1.2}]
+    set xt [exit_x $side $xc $near]
     set ty $track_y(a,$top_net)
-    drop $xt [expr {$ty - 0.2}] [expr {$y0 - 0.8}] [list $ty]
+    drop $xt [expr {$ty - 0.2}] [expr {$y0 + 1.2}] [list $ty]
     join_at a $top_net $xt
 }
 
@@ -460,7 +486,7 @@ proc free_x {x y0 y1 lo hi} {
             set clear 1
             foreach shape $metal4 {
                 lassign $shape sx0 sy0 sx1 sy1
-                if {$candidate + 0.5 > $sx0 && $candidate - 0.5 < $sx1 && $y1 + 0.3 > $sy0 && $y0 - 0.3 < $sy1} {
+                if {$candidate + 0.52 > $sx0 && $candidate - 0.52 < $sx1 && $y1 + 0.3 > $sy0 && $y0 - 0.3 < $sy1} {
                     set clear 0; break
                 }
             }
@@ -470,17 +496,16 @@ proc free_x {x y0 y1 lo hi} {
     error "no room for a riser near $x"
 }
 
-# Join each net that has tracks in more than one channel; a twin riser, open at its lower end,
-# gives each C1 bottom node the wiring of its C2 node's riser to the booster
-set twins {c2bp c1bp c2bn c1bn}
+# Join each net that has tracks in more than one channel. Each C1 bottom node gets a twin of its
+# C2 node's riser to the booster, with a twin track beside each of the C2 node's tracks.
 set nets {}
 dict for {key xs} $points { lappend nets [lindex [split $key ,] 1] }
 foreach net [lsort -unique $nets] {
+    if {$net in [dict values $twins]} { continue }
     set heights {}; set xs {}; set found {}
     foreach channel $channel_order {
         if {[dict exists $points $channel,$net]} {
-            set key [track_key $net [expr {$channel in {b2 c1} ? "k1" : "k2"}]]
-            if {$channel eq "a" || $channel eq "b1"} { set key $net }
+            set key [track_of $channel $net]
             lappend heights $track_y($channel,$key)
             lappend found $channel
             lappend xs {*}[dict get $points $channel,$net]
@@ -497,10 +522,13 @@ foreach net [lsort -unique $nets] {
     foreach channel $found { join_at $channel $net $x }
     if {[dict exists $twins $net]} {
         set twin [dict get $twins $net]
-        set ty $track_y(a,$twin)
-        set tx [free_x $x $y0 [expr {$ty + 0.2}] $lo $hi]
-        drop $tx $y0 [expr {$ty + 0.2}] [list $ty]
-        join_at a $twin $tx
+        set twin_heights {}
+        foreach channel $found { lappend twin_heights $track_y($channel,[track_of $channel $twin]) }
+        set ty0 [expr {[tcl::mathfunc::min {*}$twin_heights] - 0.2}]
+        set ty1 [expr {[tcl::mathfunc::max {*}$twin_heights] + 0.2}]
+        set tx [free_x $x $ty0 $ty1 $lo $hi]
+        drop $tx $ty0 $ty1 $twin_heights
+        foreach channel $found { join_at $channel $twin $tx }
     }
 }
 
@@ -527,21 +555,23 @@ dict for {key xs} $points {
     dict set extent $key [list $x0 $x1]
 }
 
-# Give the C1 and C2 tracks of a side the same length
+# Give the C1 and C2 tracks of a side the same length in every channel
 foreach {one other} {c1bp c2bp c1bn c2bn c1tp c2tp c1tn c2tn} {
-    lassign [dict get $extent a,$one] a0 a1
-    lassign [dict get $extent a,$other] b0 b1
-    set both [list [expr {min($a0, $b0)}] [expr {max($a1, $b1)}]]
-    dict set extent a,$one $both
-    dict set extent a,$other $both
+    foreach channel $channel_order {
+        if {![dict exists $extent $channel,$one] || ![dict exists $extent $channel,$other]} { continue }
+        lassign [dict get $extent $channel,$one] a0 a1
+        lassign [dict get $extent $channel,$other] b0 b1
+        set both [list [expr {min($a0, $b0)}] [expr {max($a1, $b1)}]]
+        dict set extent $channel,$one $both
+        dict set extent $channel,$other $both
+    }
 }
 
 set used [dict create]
 dict for {key range} $extent {
     lassign [split $key ,] channel net
     lassign $range x0 x1
-    set row [expr {$channel in {b2 c1} ? "k1" : "k2"}]
-    set track [expr {$channel in {a b1} ? $net : [track_key $net $row]}]
+    set track [track_of $channel $net]
     set y $track_y($channel,$track)
     foreach other [expr {[dict exists $used $channel,$track] ? [dict get $used $channel,$track] : {}}] {
         lassign $other o0 o1 onet
