@@ -8,11 +8,10 @@
 
 set out [expr {[info exists ::env(CDN_OUT)] ? $::env(CDN_OUT) : "build/layout/cdn.gds"}]
 load cdn -force
-cellname rename cdn cdn
 
 set pitch 1.6
 set track_pitch 0.7
-set ax0 2.3
+set ax0 4.5
 
 proc on_grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
@@ -156,7 +155,8 @@ set columns {
 }
 set column_width 27.6
 
-# Main switches of one side, from the outer edge to the middle; the n side is drawn mirrored.
+# Main switches of one side, from the outer edge to the middle; the n side is drawn mirrored. The
+# top switches stand at the middle, so that their boosted gate lines stay short.
 # Each C1 bottom node carries the junctions that its C2 node carries, in the same widths, and a
 # bare n-diffusion (item junction) stands in for the source of the C2 node's booster switch.
 proc main_row {s} {
@@ -174,8 +174,6 @@ proc main_row {s} {
         {ptap vss} \
         [list n 2 0.15 c2t$s as sum$s] \
         [list n 2 0.15 c2t$s ax sum$o] \
-        [list n 1 0.15 vcm gtop c2t$s] \
-        [list n 1 0.15 vcm gtc1 c1t$s] \
         {ptap vss} \
         [list junction 1.0 c1b$s] \
         [list n 1 0.15 vcm vss c1b$s] \
@@ -187,7 +185,9 @@ proc main_row {s} {
         [list n 1 0.15 c2b$s grs_$s vcm] \
         {ptap vss} \
         {gap 0.8} \
-        {*}$reference]
+        {*}$reference \
+        [list n 1 0.15 c2t$s gtop vcm] \
+        [list n 1 0.15 c1t$s gtc1 vcm]]
 }
 
 # Mirror a device list about the middle: reverse it and swap each device's source and drain
@@ -282,21 +282,22 @@ foreach cap $caps {
     lappend keys(d) [track_key $name.bt $row] [track_key $name.bb $row]
 }
 lappend keys(b1) {*}$unused_ports
+lappend keys(a) shield.1 shield.2
 
-# Give each C1 bottom node a twin track in every channel where its C2 node has one
-set twins {c2bp c1bp c2bn c1bn}
-dict for {original twin} $twins {
-    foreach channel $channel_order {
-        if {$original in $keys($channel) && $twin ni $keys($channel)} { lappend keys($channel) $twin }
-    }
-}
-
-# Order the C1 and C2 tracks of a side next to each other, so that they see equal wiring
-set preferred {sump sumn ap an c1bp c2bp c1bn c2bn c1tp c2tp c1tn c2tn}
+# Order the tracks from the bottom up. C1 floats while C2 is emptied and reset, and any coupling
+# from C1's bottom node to a node that has moved by the next division changes C1's charge: about
+# 0.2% of the division for each fF to C2's bottom node. So the C1 bottom tracks lie lowest in
+# channel a, where their stubs are short, between vss shields. In channel c2 the C2 bottom tracks
+# keep away from the c2r boosters' gate lines, which swing 2.4 V just before each division.
+set preferred [dict create \
+    a {c1bp shield.1 c1bn shield.2 c2bp c2bn vdda vrefp vcm vrefn c1tp c2tp c1tn c2tn sump sumn ap an outn outp vinn vinp vsum vss} \
+    c2 {c2bp vss c2bn vdda vcm gtop gshn gshp bb.k2 bt.k2 ng.k2 x.k2 grs_n grs_p}]
 foreach channel $channel_order {
     set unique [lsort -unique $keys($channel)]
     set ordered {}
-    foreach key $preferred { if {$key in $unique} { lappend ordered $key } }
+    if {[dict exists $preferred $channel]} {
+        foreach key [dict get $preferred $channel] { if {$key in $unique} { lappend ordered $key } }
+    }
     foreach key $unique { if {$key ni $ordered} { lappend ordered $key } }
     set keys($channel) $ordered
 }
@@ -382,8 +383,8 @@ set unit 15.8
 set cell_w 16.2
 set cell_h 17.66
 set row_gap 1.2
-# Columns stand 1.8 um apart so that two metal4 lanes pass between the bottom-plate strips
-set column_gap 1.8
+# Columns stand 2.4 um apart so that three metal4 lanes pass between the bottom-plate strips
+set column_gap 2.4
 set array_x0 [expr {$middle - (8 * $cell_w + 7 * $column_gap) / 2.0}]
 proc column_x {c} { global array_x0 cell_w column_gap; return [expr {$array_x0 + $c * ($cell_w + $column_gap)}] }
 proc row_y {r} { global ay0 cell_h row_gap; return [expr {$ay0 + $r * ($cell_h + $row_gap)}] }
@@ -428,7 +429,8 @@ for {set c 0} {$c < 8} {incr c} {
 
 # Exits of a unit, both on metal4 and down the gap on the unit's outer side: the bottom plate from
 # its strip along the top edge to the gap's far lane, the top plate from its lower corner to the
-# near lane. The n side mirrors the p side, and every unit has the same exits, so C1 and C2 see the
+# near lane. A vss lane shields them from the neighbouring unit's plates, whose charge moves while
+# C1 floats. The n side mirrors the p side, and every unit has the same exits, so C1 and C2 see the
 # same wiring. Metal3 keeps out of the gaps: it must stand 1.34 um from another unit's plate.
 proc exit_rect {layer side xc x0 y0 x1 y1} {
     if {$side eq "n"} { set t [expr {2 * $xc - $x0}]; set x0 [expr {2 * $xc - $x1}]; set x1 $t }
@@ -439,8 +441,15 @@ foreach pair $array_nets c {1 2 3 4 5 6} {
     lassign $pair top_net bottom_net
     set side [expr {$c < 4 ? "p" : "n"}]
     set x0 [column_x $c]; set y0 [row_y 1]; set xc [expr {$x0 + $cell_w / 2.0}]
-    set far [expr {$x0 - $column_gap + 0.46}]
+    set shield [expr {$x0 - $column_gap + 0.46}]
+    set far [expr {$x0 - $column_gap + 1.16}]
     set near [expr {$x0 - 0.46}]
+
+    # shield: from the unit's top edge down to the vss track
+    set xs [exit_x $side $xc $shield]
+    set ty $track_y(a,vss)
+    drop $xs [expr {$ty - 0.2}] [expr {$y0 + 17.64}] [list $ty]
+    join_at a vss $xs
 
     # bottom plate: strip to the far lane
     exit_rect metal4 $side $xc [expr {$far - 0.2}] [expr {$y0 + 17.16}] [expr {$x0 + 1.0}] [expr {$y0 + 17.64}]
@@ -455,6 +464,24 @@ foreach pair $array_nets c {1 2 3 4 5 6} {
     set ty $track_y(a,$top_net)
     drop $xt [expr {$ty - 0.2}] [expr {$y0 + 1.2}] [list $ty]
     join_at a $top_net $xt
+}
+
+# Trim plates: the C2 bottom node's riser to its booster has no twin on C1's bottom node, so a
+# metal2 plate on vss under each C1 unit gives that node the same capacitance, with no long wire
+# that would couple it to other nets. Sizes are from the extracted netlist.
+set trim {p {14.0 13.6} n {10.0 10.6}}
+foreach {side c} {p 2 n 5} {
+    lassign [dict get $trim $side] w h
+    set x0 [column_x $c]; set y0 [row_y 1]; set xc [expr {$x0 + $cell_w / 2.0}]
+    set lead [expr {$x0 - $column_gap / 2.0}]
+    set ty $track_y(a,vss)
+    exit_rect metal2 $side $xc [expr {$x0 + 0.6}] [expr {$y0 + 0.6}] [expr {$x0 + 0.6 + $w}] [expr {$y0 + 0.6 + $h}]
+    exit_rect metal2 $side $xc [expr {$lead - 0.15}] [expr {$y0 + 0.6}] [expr {$x0 + 1.6}] [expr {$y0 + 0.9}]
+    exit_rect metal2 $side $xc [expr {$lead - 0.15}] [expr {$ty - 0.14}] [expr {$lead + 0.15}] [expr {$y0 + 0.9}]
+    set xl [on_grid [exit_x $side $xc $lead]]
+    rect metal2 [expr {$xl - 0.2}] [expr {$ty - 0.2}] [expr {$xl + 0.2}] [expr {$ty + 0.2}]
+    rect via2 [expr {$xl - 0.14}] [expr {$ty - 0.14}] [expr {$xl + 0.14}] [expr {$ty + 0.14}]
+    join_at a vss $xl
 }
 
 # ---- booster capacitors ----------------------------------------------------------------------
@@ -496,12 +523,11 @@ proc free_x {x y0 y1 lo hi} {
     error "no room for a riser near $x"
 }
 
-# Join each net that has tracks in more than one channel. Each C1 bottom node gets a twin of its
-# C2 node's riser to the booster, with a twin track beside each of the C2 node's tracks.
+# Join each net that has tracks in more than one channel
+set apart {grs_p c2bp grs_n c2bn}
 set nets {}
 dict for {key xs} $points { lappend nets [lindex [split $key ,] 1] }
 foreach net [lsort -unique $nets] {
-    if {$net in [dict values $twins]} { continue }
     set heights {}; set xs {}; set found {}
     foreach channel $channel_order {
         if {[dict exists $points $channel,$net]} {
@@ -517,19 +543,17 @@ foreach net [lsort -unique $nets] {
     if {[regexp {^(b\w+)\.} $net -> owner]} { lassign [dict get $columns_of $owner] lo hi; set lo [expr {$lo + 0.5}]; set hi [expr {$hi - 0.5}] }
     set y0 [expr {[tcl::mathfunc::min {*}$heights] - 0.2}]
     set y1 [expr {[tcl::mathfunc::max {*}$heights] + 0.2}]
+    # Keep a c2r booster's gate riser 5 um from its C2 bottom node's riser, for the same reason
+    set kept $metal4
+    if {[dict exists $apart $net] && [info exists riser_x([dict get $apart $net])]} {
+        set other $riser_x([dict get $apart $net])
+        lappend metal4 [list [expr {$other - 4.5}] $y0 [expr {$other + 4.5}] $y1]
+    }
     set x [free_x $mean $y0 $y1 $lo $hi]
+    set metal4 $kept
+    set riser_x($net) $x
     drop $x $y0 $y1 $heights
     foreach channel $found { join_at $channel $net $x }
-    if {[dict exists $twins $net]} {
-        set twin [dict get $twins $net]
-        set twin_heights {}
-        foreach channel $found { lappend twin_heights $track_y($channel,[track_of $channel $twin]) }
-        set ty0 [expr {[tcl::mathfunc::min {*}$twin_heights] - 0.2}]
-        set ty1 [expr {[tcl::mathfunc::max {*}$twin_heights] + 0.2}]
-        set tx [free_x $x $ty0 $ty1 $lo $hi]
-        drop $tx $ty0 $ty1 $twin_heights
-        foreach channel $found { join_at $channel $twin $tx }
-    }
 }
 
 # ---- tracks and ports ------------------------------------------------------------------------
@@ -555,8 +579,22 @@ dict for {key xs} $points {
     dict set extent $key [list $x0 $x1]
 }
 
-# Give the C1 and C2 tracks of a side the same length in every channel
-foreach {one other} {c1bp c2bp c1bn c2bn c1tp c2tp c1tn c2tn} {
+# Run the shields across the channel, and join them to vss by a strap at its right end
+set shields {shield.1 shield.2}
+set right 0.0
+dict for {key range} $extent {
+    if {[string match a,* $key]} { set right [expr {max($right, [lindex $range 1])}] }
+}
+set right [expr {$right + 0.6}]
+foreach shield $shields { dict set extent a,$shield [list $edge [expr {$right + 0.3}]] }
+dict set extent a,vss [list [lindex [dict get $extent a,vss] 0] [expr {$right + 0.3}]]
+set heights [list $track_y(a,vss)]
+foreach shield $shields { lappend heights $track_y(a,$shield) }
+drop $right [expr {[tcl::mathfunc::min {*}$heights] - 0.2}] [expr {[tcl::mathfunc::max {*}$heights] + 0.2}] $heights
+
+# Give the C1 and C2 top tracks of a side the same length in every channel. The bottom tracks
+# keep their own spans: stretched, each would pass under the other's stubs.
+foreach {one other} {c1tp c2tp c1tn c2tn} {
     foreach channel $channel_order {
         if {![dict exists $extent $channel,$one] || ![dict exists $extent $channel,$other]} { continue }
         lassign [dict get $extent $channel,$one] a0 a1
