@@ -97,9 +97,10 @@ proc mim {name w x y {turned 0}} {
 
 # ---- rows ------------------------------------------------------------------------------------
 
-# Lay out a row from a list of items, each {kind args}, left to right from x; return the end x
+# Lay out a row from a list of items, each {kind args}, left to right from x; return the end x.
+# Each run of pfets and n-taps gets its own n-well.
 proc row_items {row x y0 items} {
-    global pitch nwells
+    global pitch
     set island {}
     foreach item $items {
         lassign $item kind a b c d e f
@@ -111,16 +112,24 @@ proc row_items {row x y0 items} {
             ntap { tap $row n $x $y0 $a; lappend island $x 1.0 }
             gap { set x [expr {$x + $a}]; continue }
         }
+        if {$kind ni {p ntap}} { close_island island $y0 }
         set x [expr {$x + $pitch}]
     }
-    if {[llength $island]} {
-        set xs {}; set top 0
-        foreach {ix iw} $island { lappend xs $ix; if {$iw > $top} { set top $iw } }
-        set xs [lsort -real $xs]
-        lappend nwells [list [expr {[lindex $xs 0] - 0.8}] [expr {$y0 - 0.6}] \
-            [expr {[lindex $xs end] + 0.8}] [expr {$y0 + $top + 0.5}]]
-    }
+    close_island island $y0
     return $x
+}
+
+# Record the n-well over a run of pfets and n-taps, given as x and width pairs
+proc close_island {name y0} {
+    upvar $name island
+    global nwells
+    if {![llength $island]} { return }
+    set xs {}; set top 0
+    foreach {ix iw} $island { lappend xs $ix; if {$iw > $top} { set top $iw } }
+    set xs [lsort -real $xs]
+    lappend nwells [list [expr {[lindex $xs 0] - 0.8}] [expr {$y0 - 0.6}] \
+        [expr {[lindex $xs end] + 0.8}] [expr {$y0 + $top + 0.5}]]
+    set island {}
 }
 
 # Booster: a cdn_boost cell with its own nets prefixed; its pfets stand in their own n-well (bt)
@@ -156,15 +165,22 @@ set columns {
 set column_width 27.6
 
 # Main switches of one side, from the outer edge to the middle; the n side is drawn mirrored. The
-# top switches stand at the middle, so that their boosted gate lines stay short.
-# Each C1 bottom node carries the junctions that its C2 node carries, in the same widths, and a
-# bare n-diffusion (item junction) stands in for the source of the C2 node's booster switch.
+# C1 bottom node's devices stand together on the outer side of the share switch and the C2 bottom
+# node's on the inner side, each group with its own reference switch, so that neither node's
+# track runs past the other's stubs. Each C1 bottom node carries the junctions that its C2 node
+# carries, in the same widths, and a bare n-diffusion (item junction) stands in for the source of
+# the C2 node's booster switch. The top switches stand at the middle, so that their boosted gate
+# lines stay short.
 proc main_row {s} {
     set o [dict get {p n n p} $s]
     if {$s eq "p"} {
-        set reference {{p 1 0.18 vrefp trk_b c1bp} {p 1 0.18 c2bp vdda vrefp} {ntap vdda}}
+        set tap {ntap vdda}
+        set reference_c1 {p 1 0.18 vrefp trk_b c1bp}
+        set reference_c2 {p 1 0.18 c2bp vdda vrefp}
     } else {
-        set reference {{n 0.5 0.15 vrefn trk c1bn} {n 0.5 0.15 c2bn vss vrefn} {ptap vss}}
+        set tap {ptap vss}
+        set reference_c1 {n 0.5 0.15 vrefn trk c1bn}
+        set reference_c2 {n 0.5 0.15 c2bn vss vrefn}
     }
     return [list \
         {ptap vss} \
@@ -174,6 +190,11 @@ proc main_row {s} {
         {ptap vss} \
         [list n 2 0.15 c2t$s as sum$s] \
         [list n 2 0.15 c2t$s ax sum$o] \
+        {ptap vss} \
+        {gap 0.8} \
+        $tap \
+        $reference_c1 \
+        {gap 0.8} \
         {ptap vss} \
         [list junction 1.0 c1b$s] \
         [list n 1 0.15 vcm vss c1b$s] \
@@ -185,7 +206,8 @@ proc main_row {s} {
         [list n 1 0.15 c2b$s grs_$s vcm] \
         {ptap vss} \
         {gap 0.8} \
-        {*}$reference \
+        $reference_c2 \
+        $tap \
         [list n 1 0.15 c2t$s gtop vcm] \
         [list n 1 0.15 c1t$s gtc1 vcm]]
 }
@@ -469,7 +491,7 @@ foreach pair $array_nets c {1 2 3 4 5 6} {
 # Trim plates: the C2 bottom node's riser to its booster has no twin on C1's bottom node, so a
 # metal2 plate on vss under each C1 unit gives that node the same capacitance, with no long wire
 # that would couple it to other nets. Sizes are from the extracted netlist.
-set trim {p {14.0 13.6} n {10.0 10.6}}
+set trim {p {14.0 14.36} n {12.0 12.04}}
 foreach {side c} {p 2 n 5} {
     lassign [dict get $trim $side] w h
     set x0 [column_x $c]; set y0 [row_y 1]; set xc [expr {$x0 + $cell_w / 2.0}]
