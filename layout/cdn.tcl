@@ -308,7 +308,7 @@ lappend keys(a) shield.1 shield.2
 
 # Order the tracks from the bottom up. C1 floats while C2 is emptied and reset, and any coupling
 # from C1's bottom node to a node that has moved by the next division changes C1's charge: about
-# 0.2% of the division for each fF to C2's bottom node. So the C1 bottom tracks lie lowest in
+# 0.15% of the division for each fF to C2's bottom node. So the C1 bottom tracks lie lowest in
 # channel a, where their stubs are short, between vss shields. In channel c2 the C2 bottom tracks
 # keep away from the c2r boosters' gate lines, which swing 2.4 V just before each division.
 set preferred [dict create \
@@ -490,7 +490,8 @@ foreach pair $array_nets c {1 2 3 4 5 6} {
 
 # Trim plates: the C2 bottom node's riser to its booster has no twin on C1's bottom node, so a
 # metal2 plate on vss under each C1 unit gives that node the same capacitance, with no long wire
-# that would couple it to other nets. Sizes are from the extracted netlist.
+# that would couple it to other nets. The sizes bring the two nodes of a side within 0.3 fF in
+# the extracted netlist.
 set trim {p {14.0 14.36} n {12.0 12.04}}
 foreach {side c} {p 2 n 5} {
     lassign [dict get $trim $side] w h
