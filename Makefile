@@ -6,7 +6,7 @@ SHELL := /bin/bash
 COSIM := build/cosim/gaydiv_ctrl_cosim.so
 RTL := rtl/gaydiv_ctrl.sv rtl/gaydiv_ctrl_cosim.sv
 
-.PHONY: all cosim adc switch_ron stress script-tests test clean
+.PHONY: all cosim layout adc switch_ron stress script-tests test clean
 
 all: cosim
 
@@ -21,6 +21,15 @@ $(COSIM): $(RTL)
 	  ngspice vlnggen -- -sv gaydiv_ctrl_cosim.v ../../rtl/gaydiv_ctrl.sv > vlnggen.log 2>&1 || \
 	  { cat vlnggen.log; exit 1; }
 	test -s $(COSIM)
+
+# The drawn network: Magic runs the script and writes the GDS that signoff/cdn.toml checks.
+layout: build/layout/cdn.gds
+
+build/layout/cdn.gds: layout/cdn.tcl
+	rm -f $@ && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cdn.tcl \
+	  > build/layout/cdn.log 2>&1 || { cat build/layout/cdn.log; exit 1; }
+	test -s $@
 
 # The whole-circuit conversion at the typical corner: four codes, wake time, power.
 adc: cosim
@@ -43,7 +52,7 @@ stress: cosim
 # The project's test command: the script's tests, then signoff on every configuration. signoff's
 # verdict decides the exit status (OPEN exits 0, FAIL 1); the pending list is printed whatever it
 # says.
-test: cosim
+test: cosim build/layout/cdn.gds
 	@status=0; \
 	$(MAKE) --no-print-directory script-tests || status=1; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
