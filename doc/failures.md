@@ -333,3 +333,33 @@ extracted layout.
 - Fix: not done. The bias and clkgen items have plain fixes (a capacitor on su, mirror gates held at
   vdda until the pair conducts, the toggling input next to the rail in each stack); the edge
   overshoot needs softer edges. Listed as a miss.
+
+## F29: the drawn network, and its boosters under the drawn load (layout/cdn.tcl, cdn)
+
+- Seen, in the drawing (Magic full DRC and the kit's KLayout deck, 2026-12-24):
+  - capm.11, 174 boxes: metal3 exits in the 1.2 um gaps stood 0.4..0.6 um from other capacitors,
+    where 1.34 um is needed. Fix: every exit on metal4, gaps of 2.4 um with a vss lane in each.
+  - licon.9: a pfet gate contact 0.19 um from p-diffusion. Fix: the contact moved to 0.25 um.
+  - via3.5 and met3.6: one channel used the other booster row's track keys, so the boosters'
+    capacitors floated. Fix: each booster takes its own row's tracks.
+  - An off-grid riser centre made a via3 with no cut, which split C2p's bottom node in LVS. Fix:
+    centres snapped to the 5 nm grid first.
+  - The C1 and C2 bottom tracks ran side by side: 14.4 / 11.0 fF of coupling between the two
+    nodes. Fix: shields, track order, trim plates in place of a twin riser, separate device groups;
+    1.3 / 1.5 fF. The bottom nodes' totals now differ by 0.13 / 0.29 fF (p / n side).
+  - Both DRC decks then report no error; LVS matches once the schematic's estimated wire loads are
+    left out (a scratch copy, `signoff run signoff/cdn.toml --only lvs,drc`).
+- Seen, on the extracted network (`signoff run signoff/cdn.toml`, 2026-12-24): the division ratio
+  error is 97.7 / 40.8 / 18.4 % at tt / ss_cold / ff_hot, against 0.050 / 0.023 / 0.086 % on the
+  schematic.
+- Cause: the four boosters lifted from vcm (C1's and C2's tops, both share switches) do not start
+  with 18..24 fF on their gate lines and about 10 fF on their inner node: the pfet that joins the
+  boost capacitor to the gate and the nfet that starts it fight while the capacitor's bottom floats.
+  With 25 fF on each gate line the schematic alone fails the same way at tt. The schematic's
+  estimated loads (5 fF) were too small. A second, smaller error: c2r's boosted gate kicks C2's
+  floating bottom 0.15 V (schematic) to 0.24 V (extracted) at turn-off, which cancels only while
+  the two sides match.
+- Fix: not done; the boosters need a redesign. Scratch copies of the extracted netlist with every
+  boost capacitor at 7.07 um and the booster's pfet at L 0.5 um gave 0.66 / 2.3 / 0.43 %, and 0.149 %
+  at tt with no wiring at all. The bare-diffusion twin of xbrp's input junction on C1's bottom
+  extracts no capacitance in Magic; a real twin needs a device in the schematic.
