@@ -79,8 +79,8 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
    * - D1
      - opamp offset integrated by C2: |DNL| 1.06 LSB at 2.1 mV
      - serious
-     - the opamp is auto-zeroed in track through nfet followers and a small pfet nulling pair; open while ota_offset misses (F21)
-     - ota_offset (project row, 20 seeds at ss_cold and ff_hot)
+     - the opamp is auto-zeroed in track through nfet followers and a small pfet nulling pair
+     - ota_offset (project row): at most 0.084 mV at ss_cold and 0.176 mV at ff_hot over 20 seeds (signoff sim, 2026-12-24)
    * - D2
      - undefined track state: trimmed offset up to 209 mV (F18)
      - serious

@@ -217,7 +217,7 @@ extracted layout.
 - Fix: every pfet of clkgen, the boosters' pfets and the reference pfet at 0.18 um. adc_pd at
   ff_hot: current_ua 0.624 (signoff sim, same date).
 
-## F21: the auto-zeroed opamp nulled, but the offset bench still misses (cdn, ota; work in progress)
+## F21: the auto-zeroed opamp nulled, but the offset bench missed (ota_offset)
 
 - Seen: a first cut of an auto-zero loop (nfet followers into a small pfet nulling pair, 100 fF
   storage) and its bench ota_offset (signoff sim, 20 seeds, 2026-12-24): the summing nodes' own
@@ -228,8 +228,15 @@ extracted layout.
   with the mismatch draw, and it comes from the network's switches and bottom-node parasitics, not
   from the opamp. At tt without mismatch, 1.23 mV of that came from the reference switches (C1p's
   bottom 7.7 mV above C1n's at a 0.8 V reference) and the unequally boosted share switches.
-- Fix: not found yet. The loop is not landed; it waits for the network's share of the residue to
-  be mended. Listed in signoff/pending (`review-s1-opamp-offset`).
+- Fix: the bench, not the circuit. With the share switch held open, C2's bottom floats while its
+  top is at vcm, so C2 is never emptied and every step adds the last one's error. With the share
+  switch running, the references cannot sit at vcm: the pfet that passes vrefp does not conduct at
+  0.8 V. ota_offset now runs two conversions of zero with the real references, one with every
+  accumulation straight and one with every one crossed, so the reference's part cancels in the
+  mean of the two residues. With one track cycle between them, the second conversion's r0 was up
+  to 26 mV off at ss_cold (listed as `inter-conversion-memory`); with 0.5 us between them, the
+  effective offset is 0.001..0.084 mV at ss_cold and 0.001..0.176 mV at ff_hot over 20 seeds, against
+  0.25 mV (signoff sim, 2026-12-24).
 
 ## F22: the opamp's output common mode is off vcm in track (ota)
 
