@@ -1,23 +1,5 @@
-// Gaydiv controller: sequences wake-up, the comparator's offset trim and the conversions.
-//
-// One clock (clk, 10 MHz, rising edge), asynchronous active-low reset rst_n.
-// pd (power-down, from the microcontroller) forces POWER_DOWN at once, with every phase line and
-// valid low, even with the clock stopped; its release is synchronised to clk (two flops), so a
-// pd pulse between two rising edges still restarts the wake-up and the calibration.
-// rdy is bias_ok from the analog bias (asynchronous: two-flop synchroniser).
-// sgn is the comparator's decision, captured by clkgen after each strobe (clk's fall) and stable
-// at the next rising edge, where it is read.
-//
-// States:
-//   POWER_DOWN  trk = conv = cal = 0; the analog blocks are off (pd acts on them directly).
-//   WAKE        trk = 1 (network in track, CMFB clocked) until rdy and at least N_WAKE cycles.
-//   CALIBRATE   trk = cal = 1: one settling cycle, then a 5-bit search, MSB first, one trial a
-//               cycle; the preamp adds a half step while cal is high, so each trial compares at a
-//               code midpoint and the residual is at most half a step. sgn = 1: the code must rise.
-//   CONVERT     ten cycles a conversion: cycle 0 trk = 1 (sampling at its end), cycles 1..9
-//               conv = 1. The sgn read at the rising edge that ends cycle k is decision k:
-//               k = 1..8 give b7..b0, k = 9 gives dsub. dout, dsub and a one-cycle valid are
-//               registered at the edge that ends cycle 9.
+// Gaydiv controller
+
 module gaydiv_ctrl #(
     parameter int N_WAKE = 8  // least cycles in WAKE: vcm, vsum and the CMFB settle (review R6)
 ) (

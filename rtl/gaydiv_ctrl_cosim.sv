@@ -1,7 +1,8 @@
-// gaydiv_ctrl for ngspice's d_cosim: one input vector and one output vector, because the port
-// order that `ngspice vlnggen` gives a module with several ports is not its declared order.
-//   din  = {rdy, sgn, pd, rst_n, clk}                       (din[0] is clk)
-//   dout = {smp, ready, valid, dsub, dout[7:0], t[4:0], cal, conv, trk}   (q[0] is trk)
+// Controller wrapper for ngspice's d_cosim
+
+// vlnggen does not keep a module's declared port order, so the wrapper has one input and one
+// output vector: din = {rdy, sgn, pd, rst_n, clk}, q = {smp, ready, valid, dsub, dout[7:0], t[4:0],
+// cal, conv, trk}.
 module gaydiv_ctrl_cosim (
     input  logic [4:0]  din,
     output logic [19:0] q

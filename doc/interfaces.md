@@ -92,6 +92,24 @@ The controller sets trk, conv, cal, smp and t at the rising edge; conversion: cy
 cycles 1..9 conv. Decision k (k = 1..8: b(8-k); 9: dsub) is the sgn that the controller samples at the rising
 edge that starts cycle k+1.
 
+## Controller
+
+`rtl/gaydiv_ctrl.sv` runs on one clock (clk, 10 MHz, rising edge) with an asynchronous active-low
+reset rst_n. pd forces POWER_DOWN at once, with every phase line and valid low, even with the clock
+stopped. Its release is synchronised to clk by two flops, so a pd pulse between two rising edges
+still restarts the wake-up and the calibration. rdy is bias_ok, also through two flops. sgn is
+read at the rising edge after clkgen captured it.
+
+| state | lines | leaves when |
+|---|---|---|
+| POWER_DOWN | trk = conv = cal = 0 | pd falls (synchronised) |
+| WAKE | trk = 1: the network tracks and the CMFB is clocked | rdy is high and at least N_WAKE = 8 cycles have passed |
+| CALIBRATE | trk = cal = 1: one settling cycle, then a 5-bit search, MSB first, one trial a cycle; sgn = 1 means the code must rise | the search ends |
+| CONVERT | ten cycles a conversion: cycle 0 trk = smp = 1 (sampling at its end), cycles 1..9 conv = 1 | pd |
+
+The sgn read at the edge that ends cycle k of a conversion is decision k: k = 1..8 give b7..b0 and
+k = 9 gives dsub. dout, dsub and a one-cycle valid are registered at the edge that ends cycle 9.
+
 ## Benches
 
 Each bench is a plain ngspice deck in `bench/NAME.sp`: a title line, the blocks as their next stage
