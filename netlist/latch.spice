@@ -1,4 +1,4 @@
-* latch: StrongARM dynamic comparator with a NAND SR latch behind it (Gaydiv)
+* latch: StrongARM dynamic comparator with buffers and a NAND SR latch behind it (Gaydiv)
 * Evaluates while strobe is high (clk low, 50 ns), resets while strobe is low; the SR latch holds
 * the last decision on q/q_b through the reset phase and until the next evaluation ends.
 * Ports (in order):
@@ -28,18 +28,32 @@ xr1 on strobe vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xr2 op strobe vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr3 x1 strobe vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr4 x2 strobe vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- SR latch: two NAND2, active-low set (on) and reset (op); holds while both are high ----
-xns q on q_b vdda vss latch_nand2
-xnr q_b op q vdda vss latch_nand2
+* ---- output buffers: two inverters a side between on/op and the SR latch ----
+* The NAND latch's input load follows its held state, so on on/op it made the comparator keep
+* its last decision against 5 mV of the other sign at these inputs (tt). Through two inverters,
+* each side sees a load that starts every evaluation in the same state.
+xbn1 on son vdda vss latch_inv
+xbn2 son sson vdda vss latch_inv
+xbp1 op sop vdda vss latch_inv
+xbp2 sop ssop vdda vss latch_inv
+* ---- SR latch: two NAND2, active-low set (sson) and reset (ssop); holds while both are high ----
+xns q sson q_b vdda vss latch_nand2
+xnr q_b ssop q vdda vss latch_nand2
 
 * estimated wire loads (removed once drawn)
-* internal nodes on/op: short routes to the NAND gates, ~20 um: 2 fF each
+* internal nodes on/op: short routes to the buffers, ~20 um: 2 fF each
 cwon on vss 2f
 cwop op vss 2f
 * outputs q/q_b: ~100 um route to clkgen's capture flop: 10 fF each
 cwq q vss 10f
 cwqb q_b vss 10f
 .ends latch
+
+* inverter for the buffers: 0.42/0.84 um, pfet at L 0.18 for its leakage in power-down
+.subckt latch_inv a y vdda vss
+xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends latch_inv
 
 * NAND2 for the SR latch: nfet 1/0.15 stacked, pfet 1/0.15 each; drives ~20 fF in < 0.3 ns
 .subckt latch_nand2 y a b vdda vss
