@@ -1,5 +1,6 @@
-cmp_trim: comparator offset after the controller's trim search, and at the reset code, from the latch's decisions
+cmp_trim: comparator trip from the latch's decisions, at the trimmed code and at the reset code
 
+* supplies, reference, clock, power-down and reset
 vdd vdda 0 {vdd}
 vrp vrp0 0 1.3
 rrp vrp0 vrefp 50
@@ -11,7 +12,7 @@ vpd pd0 0 pwl(0 {vccd} 20n {vccd} 20.5n 0)
 rpd pd0 pd 50
 vrst rstn 0 pwl(0 0 50n 0 50.5n {vccd})
 
-* ---- the comparator and what it needs: bias, preamp, latch, clkgen -----------------------------
+* comparator and its neighbours
 xbias pd_a pd_a_b vrefp vrefn vcm vsum ib_ota ib_pre ib_trim bias_ok vdda 0 bias
 xpre inp inn pop pon vcm calp calp_b tp0 tp1 tp2 tp3 tp4 tp0_b tp1_b tp2_b tp3_b tp4_b
 + ib_pre ib_trim pd_a vdda 0 preamp
@@ -19,11 +20,30 @@ xlat pop pon strobe q q_b vdda 0 latch
 xcg clk pd trk conv cal smp t0 t1 t2 t3 t4 q q_b bias_ok az az_b rst rst_b trkp trkp_b sh sh_b
 + tc1 tc1_b top top_b c2r c2r_b as as_b ax ax_b hold hold_b c1 c1_b c2 c2_b strobe calp calp_b
 + tp0 tp1 tp2 tp3 tp4 tp0_b tp1_b tp2_b tp3_b tp4_b sgn rdy pd_a pd_a_b vdda 0 clkgen
+cwpp pop 0 3f
+cwpn pon 0 3f
+cwvcm vcm 0 30f
+cwvsm vsum 0 30f
 
-* ---- the loads the opamp and the network would be --------------------------------------------
-* the opamp's bias receiver: its pfet diode
-xmib ib_ota ib_ota vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* the network's phase lines: a few switch gates and boosters each
+* opamp held in track
+* The preamp's trip moves with its input common mode, so the trip is found at the common mode
+* that the opamp's CMFB gives in this draw. The opamp stays in track for the whole run: az held
+* on by the bench, both summing nodes on vsum through the reset switch's ~400 ohm, with CA and C2
+* on each. Its outputs are read for their common mode only.
+xota sump sumn oop oon vcm ib_ota azh azh_b c1 c1_b c2 c2_b pd_a vdda 0 ota
+vaz azs 0 {vdd}
+raz azs azh 200
+vazb azbs 0 0
+razb azbs azh_b 200
+rsp sump vsum 400
+rsn sumn vsum 400
+csp sump 0 1p
+csn sumn 0 1p
+* wire, the network's hold switch and the preamp's open input switch
+cop oop 0 30f
+con oon 0 30f
+
+* network phase lines: a few switch gates and boosters each
 cl1 az 0 30f
 cl2 az_b 0 30f
 cl3 rst 0 30f
@@ -44,16 +64,10 @@ cl17 ax 0 40f
 cl18 ax_b 0 40f
 cl19 hold 0 20f
 cl20 hold_b 0 20f
-cl21 c1 0 30f
-cl22 c1_b 0 30f
-cl23 c2 0 30f
-cl24 c2_b 0 30f
-* vsum's load: the network's summing-node reset
-cl25 vsum 0 1p
 
-* ---- the controller (d_cosim); the trim lines can be forced to the reset code 16 ---------------
+* controller
 abin [rdy sgn pd rstn clk] [drdy dsgn dpd drstn dclk] in_br
-.model in_br adc_bridge(in_low=0.81 in_high=0.81 rise_delay=0.1n fall_delay=0.1n)
+.model in_br adc_bridge(in_low={vccd/2} in_high={vccd/2} rise_delay=0.1n fall_delay=0.1n)
 actrl [drdy dsgn dpd drstn dclk]
 + [dsmp dready dvalid ddsub dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dt4 dt3 dt2 dt1 dt0 dcal dconv dtrk] ctrl
 .model ctrl d_cosim simulation="$ROOT/build/cosim/gaydiv_ctrl_cosim.so"
@@ -63,61 +77,67 @@ rtrk trk0 trk 200
 rconv conv0 conv 200
 rcal cal0 cal 200
 rsmp smp0 smp 200
-* the controller's code while the search and the first tracking run; code 16 after step NT
-.param nt = 10
-.param nu = 12
-bt0 t00 0 v = v(cnt) < {nt} + 0.5 ? v(ct0) : 0
-bt1 t10 0 v = v(cnt) < {nt} + 0.5 ? v(ct1) : 0
-bt2 t20 0 v = v(cnt) < {nt} + 0.5 ? v(ct2) : 0
-bt3 t30 0 v = v(cnt) < {nt} + 0.5 ? v(ct3) : 0
-bt4 t40 0 v = v(cnt) < {nt} + 0.5 ? v(ct4) : {vccd}
+bcode code 0 v = (v(ct0) + 2*v(ct1) + 4*v(ct2) + 8*v(ct3) + 16*v(ct4)) / {vccd}
+
+* trim lines: the controller's code, then the reset code 16 after the seventh decision
+bu u 0 v = max(0, min(1, v(cnt) - 6))
+bt0 t00 0 v = v(ct0) * (1 - v(u))
+bt1 t10 0 v = v(ct1) * (1 - v(u))
+bt2 t20 0 v = v(ct2) * (1 - v(u))
+bt3 t30 0 v = v(ct3) * (1 - v(u))
+bt4 t40 0 v = v(ct4) * (1 - v(u)) + {vccd} * v(u)
 rt0 t00 t0 200
 rt1 t10 t1 200
 rt2 t20 t2 200
 rt3 t30 t3 200
 rt4 t40 t4 200
 
-* ---- the input tracker: a successive approximation driven by the latch's own decisions ---------
-* In each conversion cycle the decision sgn (captured after the strobe at the clock's fall) moves
-* vd by one step against itself, from clk fall + 20 ns to + 45 ns; the step halves each cycle from
-* 4 mV (trimmed: NT steps) and from 32 mV (at code 16: NU steps), down to 30 uV. The cycle-0
-* decisions are skipped (conv low: the preamp rests on vcm there). cnt counts the steps.
-vwin win 0 pulse(0 1 95n 0.1n 0.1n 24.8n 100n)
-vwic wic 0 pulse(0 1 121n 0.1n 0.1n 2.8n 100n)
-ben en 0 v = v(conv) > {vccd}/2 ? 1 : 0
-bdl step 0 v = v(cnt) < {nt} + 0.5 ? max(4m * pow(0.5, floor(v(cnt) + 0.5)), 30u)
-+ : max(32m * pow(0.5, floor(v(cnt) + 0.5) - {nt}), 30u)
-bvd 0 vd i = 1p * v(step) * (v(sgn) > {vdd}/2 ? -1 : 1) * v(en) * v(win) / 25n
-cvd vd 0 1p
-bcn 0 cnt i = 1p * v(en) * v(wic) / 3n
+* bisection on the preamp's differential input
+* In each conversion cycle the latch decides at the clock's fall and clkgen captures sgn a few
+* gaps later; 24.5 ns after the fall the bench moves the input one step against that decision
+* (window wa), then counts the step (wb). The step halves every decision: 4 mV down to 62.5 uV
+* at the trimmed code (vdt, reach 8 mV), then 16 mV down to 62.5 uV at code 16 (vdu, reach
+* 32 mV). Track cycles are skipped.
+vwa wa 0 pulse(0 1 100n 1n 1n 8n 100n)
+vwb wb 0 pulse(0 1 112n 1n 1n 2n 100n)
+ben en 0 v = v(conv) / {vccd}
+bsg s 0 v = 2 * v(sgn) / {vdd} - 1
+bcn 0 cnt i = 1p * v(en) * v(wb) / 3n
 ccn cnt 0 1p
-* the opamp's outputs as the preamp sees them: vd about vcm, through its output resistance
-binp inps 0 v = v(vcm) + v(vd) / 2
-binn inns 0 v = v(vcm) - v(vd) / 2
-rinp inps inp 100
-rinn inns inn 100
-.ic v(vd)=0 v(cnt)=0
+bst step 0 v = v(cnt) < 6.5 ? 4m * pow(0.5, floor(v(cnt) + 0.5)) : 16m * pow(0.5, floor(v(cnt) + 0.5) - 7)
+bvt 0 vdt i = -1p * v(step) * v(s) * (1 - v(u)) * v(en) * v(wa) / 9n
+cvt vdt 0 1p
+bvu 0 vdu i = -1p * v(step) * v(s) * v(u) * (v(cnt) < 15.5 ? 1 : 0) * v(en) * v(wa) / 9n
+cvu vdu 0 1p
+bvd vd 0 v = v(vdt) * (1 - v(u)) + v(vdu) * v(u)
+
+* opamp outputs as the preamp sees them: the bench's vd about the opamp's own common mode
+bocm ocm 0 v = 0.5 * (v(oop) + v(oon))
+bvp inps 0 v = v(ocm) + 0.5 * v(vd)
+bvn inns 0 v = v(ocm) - 0.5 * v(vd)
+rop inps inp 2k
+ron inns inn 2k
+.ic v(vdt)=0 v(vdu)=0 v(cnt)=0
 
 .control
 set num_threads=1
-save v(vd) v(cnt) v(cal) v(vcm) v(ct0) v(ct1) v(ct2) v(ct3) v(ct4)
-tran 0.2n 4.6u 0 0.5n
-* trimmed: vd after NT steps; at code 16: vd after NT + NU steps
-let tnt = 10.7
-let tnu = 22.7
-meas tran ta when v(cnt)=$&tnt rise=1
-meas tran tb when v(cnt)=$&tnu rise=1
-meas tran vos_t find v(vd) at=$&ta
-meas tran vos_u find v(vd) at=$&tb
-let code = (v(ct0) + 2*v(ct1) + 4*v(ct2) + 8*v(ct3) + 16*v(ct4)) / {vccd}
-meas tran trim_code find code at=$&ta
-let vos_trimmed_mv = vos_t * 1e3
-let vos_untrimmed_mv = vos_u * 1e3
-let offset_trimmed_mv = abs(vos_trimmed_mv)
-let offset_untrimmed_mv = abs(vos_untrimmed_mv)
-meas tran tcal when v(cal)=0.81 rise=1
-let tsearch = tcal + 190e-9
-meas tran vcm_search find v(vcm) at=$&tsearch
-print offset_trimmed_mv offset_untrimmed_mv vos_trimmed_mv vos_untrimmed_mv trim_code vcm_search
+save v(vdt) v(vdu) v(cnt) v(cal) v(code) v(ocm) v(vcm)
+echo "cmp_trim: wake, trim search, 7 decisions at the trimmed code, 9 at code 16"
+tran 5n 3.65u
+meas tran tcal when v(cal)=0.81 fall=1
+meas tran tdone when v(cnt)=15.5 rise=1
+let tc = tcal + 50n
+meas tran trim_code find v(code) at=$&tc
+meas tran vtr find v(vdt) at=$&tdone
+meas tran vun find v(vdu) at=$&tdone
+meas tran ocm_t avg v(ocm) from=$&tc to=$&tdone
+meas tran vcm_t avg v(vcm) from=$&tc to=$&tdone
+let trip_trimmed_mv = 1000 * vtr
+let trip_untrimmed_mv = 1000 * vun
+let offset_trimmed_mv = abs(trip_trimmed_mv)
+let offset_untrimmed_mv = abs(trip_untrimmed_mv)
+let opamp_cm_mv = 1000 * (ocm_t - vcm_t)
+let in_reach = (offset_trimmed_mv lt 7.9) * (offset_untrimmed_mv lt 31.9)
+print offset_trimmed_mv offset_untrimmed_mv trip_trimmed_mv trip_untrimmed_mv trim_code opamp_cm_mv in_reach
 .endc
 .end
