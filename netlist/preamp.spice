@@ -1,7 +1,7 @@
 * preamp: comparator preamplifier with a 5-bit current trim (Gaydiv)
 * An nfet differential pair in weak inversion (gates at 0.8 V CM fit ss_cold, 1.62 V) with
 * res_high_po loads; a binary pfet current DAC steers ~0.32 uA units into outn (t=1) or outp (t=0),
-* adding Vtrim = -(c + cal/2 - 15.5) x step at the input (doc/interfaces.md, Polarity).
+* adding Vtrim = -(c - cal/2 - 15.5) x step at the input (doc/interfaces.md, Polarity).
 * Ports (in order):
 *   inp, inn    in   opamp outputs, 0.30..1.30 V, CM 0.80 V, diff up to +-1 V
 *   outp, outn  out  to the latch, CM at the trip 1.12 V (ss_cold), 1.32 V (tt), 1.54 V (ff_hot);
@@ -136,7 +136,10 @@ xu4_13 s4 pgu vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 
 xu4_14 s4 pgu vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xu4_15 s4 pgu vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xu4_16 s4 pgu vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* half-step cells: two stacked units = Iu/2 each; h1 always into outn, h2 into outn when cal
+* half-step cells: two stacked units = Iu/2 each; h1 always into outp, h2 into outp when cal
+* The search keeps a bit while the trip at the trial code is below zero, so cal must lower the
+* trip by half a step: it then ends within half a step of zero. With cal raising it, the search
+* ended 0.5 to 1.5 steps below zero: ten trimmed trips of -1.8 to -5.3 mV (cmp_trim, ff_hot).
 xuh1a sh1m pgu vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xuh1b sh1 pgu sh1m vdda sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xuh2a sh2m pgu vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -155,9 +158,9 @@ xw3p outp t3   s3 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xw4n outn t4_b s4 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xw4p outp t4   s4 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * h1: a switch held on (gate at vss) to match the others' drop
-xwh1 outn vss sh1 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwh2n outn cal_b sh2 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwh2p outp cal   sh2 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwh1 outp vss sh1 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwh2n outn cal sh2 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwh2p outp cal_b sh2 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- power-down: local pd_b; pfet diodes' gates to vdda, nfet diodes' gates to vss ----
 xipdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
