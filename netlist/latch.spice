@@ -1,15 +1,5 @@
-* latch: StrongARM dynamic comparator with buffers and a NAND SR latch behind it (Gaydiv)
-* Evaluates while strobe is high (clk low, 50 ns), resets while strobe is low; the SR latch holds
-* the last decision on q/q_b through the reset phase and until the next evaluation ends.
-* Ports (in order):
-*   inp, inn  in   preamp outputs, CM 1.12 V (ss_cold) .. 1.54 V (ff_hot); nfet input pair
-*   strobe    in   logic vss..vdda, ~0.5 ns edges; high = evaluate
-*   q, q_b    out  full logic levels; q = 1 when inp > inn; drive clkgen's sgn capture (~10 fF)
-*   vdda, vss      supply 1.62..1.98 V, ground
-* Budget (architecture sec. 5): 10 mV at the inputs resolved in <= 3 ns at ss_cold (a scratch
-*   transient gave 0.41 ns; not a project bench yet); offset / preamp gain <= 2 mV (input pair 8/0.2 each:
-*   sigma(Vos) ~5 mV, / gain ~15 = 0.35 mV); dynamic current only.
-* Bench: bench/trim_sweep.sp loads the preamp with it; cmp_trim runs it in the trim search.
+* Dynamic latch
+
 .subckt latch inp inn strobe q q_b vdda vss
 
 * ---- tail switch: 4/0.15, the evaluation current (~100 uA peak) ----

@@ -1,31 +1,5 @@
-* preamp: comparator preamplifier with a 5-bit current trim (Gaydiv)
-* An nfet differential pair in weak inversion (gates at 0.8 V CM fit ss_cold, 1.62 V) with
-* res_high_po loads; a binary pfet current DAC steers ~0.32 uA units into outn (t=1) or outp (t=0),
-* adding Vtrim = -(c - cal/2 - 15.5) x step at the input (doc/interfaces.md, Polarity).
-* Ports (in order):
-*   inp, inn    in   opamp outputs, 0.30..1.30 V, CM 0.80 V, diff up to +-1 V
-*   outp, outn  out  to the latch, CM at the trip 1.12 V (ss_cold), 1.32 V (tt), 1.54 V (ff_hot);
-*                    outp - outn = +A (inp - inn)
-*   vcm         in   0.80 V reference (gate level during cal; draws no DC current)
-*   cal, cal_b  in   logic vss..vdda: cal high opens the input switches, ties both gates to vcm,
-*                    and turns on the half-step trim current (review R5, R4)
-*   t0..t4, t0_b..t4_b  in  logic, trim code c = t[4:0] (t4 MSB) and complements
-*   ib_pre      in   10 uA sunk by bias: diode pfet here, mirrored 1:1 then x2 into the 20 uA tail
-*   ib_trim     in   10 uA sunk by bias: diode pfet here, scaled to the DAC unit (~0.32 uA)
-*   pd          in   logic, high = power-down: every mirror off, no current from vdda
-*   vdda, vss        supply 1.62..1.98 V, ground
-* Budget (architecture sec. 5): gain >= 10 at 0.8 V CM; untrimmed offset 3 sigma <= 25 mV;
-*   trim step 2.0..3.2 mV (range >= +-31 mV); settles in 30 ns; recovers from a 1 V overdrive onto
-*   -4 mV in 20 ns (review R4); <= 80 uA from vdda (58 uA, tt).
-* Benches: bench/trim_sweep.sp (trim_range, trim_step, gain, untrimmed trip, input switch error at
-*   the trip); cmp_trim (offset before/after trim, 20 seeds). Overdrive recovery and the switches'
-*   on-resistance: scratch transients only so far (no project bench), figures in the comments below.
-* The trim step is input-referred 2 Iu / gm; with gm ~ Id/(n Ut) it is PTAT by nature, flattened
-* to x1.32 from ss_cold to ff_hot (centre step 2.09 -> 2.76 mV) because the pair is in moderate
-* inversion when cold. The pair's tanh compresses the ends: the outer steps are ~1.3x the centre one.
-* The input switches are on for as long as cal stays low, so their boosters hold their charge
-* between calibrations: see preamp_boost for the leakage (droop 0.5 mV/us at ff_hot).
-* The repeated unit-device lines below were typed out by a shell loop once; the file is kept by hand.
+* Comparator preamplifier with a 5-bit trim
+
 .subckt preamp inp inn outp outn vcm cal cal_b t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b
 + ib_pre ib_trim pd vdda vss
 

@@ -66,9 +66,26 @@ the buffered power-down to the analog blocks.
   latch: q = 1 when inp > inn. clkgen: sgn = q captured after the strobe. sgn = 1 means r > 0, the
   decision bit is 1, and the next accumulation uses the crossed switches (`ax`).
 - Trim: code c = t[4:0] (t4 the MSB). The preamp adds an input-referred offset
-  Vtrim = -(c + cal/2 - 15.5) x step, step 2.0..3.2 mV, so c = 0 gives +31 steps/2 and c = 31
-  gives -31 steps/2; while `cal` is high the half-step shifts every trial to a code midpoint.
+  Vtrim = -(c - cal/2 - 15.5) x step, step 2.0..3.2 mV, so c = 0 gives +31 steps/2 and c = 31
+  gives -31 steps/2. While `cal` is high, the half step lowers the trip of every trial, so that
+  the search, which keeps a bit while the trip is below zero, ends within half a step of zero.
   With both inputs at vcm, q = 1 means the code must rise.
+
+## Preamp and latch
+
+| block | levels |
+|---|---|
+| preamp in | the opamp's outputs, 0.30..1.30 V, CM 0.80 V; in track and in cal both gates rest on vcm |
+| preamp out | to the latch, CM at the trip 1.12 V (ss_cold), 1.32 V (tt), 1.54 V (ff_hot); gain 13..15 |
+| ib_pre, ib_trim | 10 uA each, mirrored into the 20 uA tail and scaled to the DAC unit (about 0.32 uA) |
+| latch | evaluates while strobe is high (clk low), resets while it is low; the SR latch holds the last decision on q and q_b until the next evaluation ends; q = 1 when inp > inn |
+
+The trim step is 2 Iu / gm, so it is PTAT by nature. Because the pair is in moderate inversion
+when cold, it only grows 1.32 times from ss_cold to ff_hot (centre step 2.09 to 2.76 mV). The
+pair's tanh compresses the ends, so the outer steps are about 1.3 times the centre one. The latch
+drives its SR latch through two inverters a side, because the NAND latch's input load follows its
+held state and made the comparator keep its last decision against 5 mV of the other sign.
+
 
 ## Timing (T = 100 ns, clk high H then low L)
 
