@@ -99,8 +99,8 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
    * - D5
      - cmp_trim takes the preamp's zero crossing, not the latch's trip
      - serious
-     - open: a comparator bench tracking the trip from the latch's decisions exists as work in progress
-     - offset_trimmed
+     - cmp_trim bisects the input on the latch's own decisions at the trimmed code, with ota and cdn held in track
+     - offset_trimmed: seeds 1..10: met at tt (1.31 mV) and ss_cold (1.06 mV), missed at ff_hot (2.94 mV)
    * - D6
      - the preamp's input boosters are never refreshed
      - serious

@@ -263,7 +263,7 @@ extracted layout.
   amplifier-held replica needs a loop analysis (AC on the replica loop with Cr's refresh) before it
   can be tried again.
 
-## F23: a comparator bench at 4.4 minutes a run (cmp_trim; work in progress)
+## F23: a comparator bench at 4.4 minutes a run (cmp_trim)
 
 - Seen: a comparator bench (bias, preamp, latch, clkgen and the controller, with a bench tracker that
   steps the input against the latch's decisions) took 3 min 40 s alone at tt for 4.6 us, and 4.4
@@ -272,7 +272,12 @@ extracted layout.
   its `.control` used `{vccd}`, which is not substituted there.
 - Cause: about 500 transistors at an average step of 0.17 ns; the tracker's first phase is not yet
   understood.
-- Fix: not done; the bench is not landed.
+- Fix: cmp_trim was rewritten: after the controller's search it bisects the input on the latch's
+  own decisions (7 decisions, 4 mV down to 62.5 uV), then forces code 16 and bisects again
+  (9 decisions). It still takes 4..5 minutes a run: about 470 time points a clock cycle, 90% of them
+  in the 10 ns after each edge, on clkgen's gap chains. A larger step limit, trtol 40, gear and KLU
+  barely helped; chgtol 1e-12 made it faster but gave wrong trim codes (23 or 17 for 15), so the
+  default tolerances stay. The run time is listed (`cmp-trim-latch`, `ci-time`).
 
 ## F24: the drawn network's first cut (layout/cdn.tcl)
 
@@ -370,3 +375,29 @@ extracted layout.
   boost capacitor at 7.07 um and the booster's pfet at L 0.5 um gave 0.66 / 2.3 / 0.43 %, and 0.149 %
   at tt with no wiring at all. The bare-diffusion twin of xbrp's input junction on C1's bottom
   extracts no capacitance in Magic; a real twin needs a device in the schematic.
+
+## F30: the latch kept its last decision (latch)
+
+- Seen: cmp_trim at tt without mismatch, waveforms saved (signoff sim, 2026-12-24): the latch kept
+  its last decision against +3.2 and +10 mV of preamp output at the strobe. A latch-only deck at a
+  0.01 ns step kept the old decision up to 5 mV of the other sign. In track_flip at ss_cold it kept
+  q = 1 against -22 mV.
+- Cause: the NAND SR latch sat directly on the StrongARM's on/op nodes, and its input load follows
+  the state it holds.
+- Fix: two inverters a side between on/op and the SR latch. The latch-only deck then decides right
+  from +-0.1 mV after +-30 mV at tt, ss_cold and ff_hot. Note that a latch-only deck with a 0.2 ns
+  step limit decided +-30 mV wrongly, so such decks need a fine step.
+
+## F31: the trim search ended up to one and a half steps low (preamp)
+
+- Seen: cmp_trim at ff_hot, 10 seeds, with F30 fixed: every trimmed trip was negative, -1.81 to
+  -5.31 mV, 9 of 10 above 2 mV.
+- Cause: the controller keeps a bit while the trial's trip is below zero, but the half-step current
+  raised the trip while cal was high, so the search ended 0.5 to 1.5 steps low.
+- Fix: the half step now lowers the trip while cal is high, so Vtrim = -(c - cal/2 - 15.5) x step.
+  ff_hot then gave -1.31 to +2.94 mV, 3 of 10 above 2 mV, and tt and ss_cold at most 1.31 and
+  1.06 mV. trim_sweep is unchanged (range 42.08 / 35.08 / 46.97 mV). The rest at ff_hot is the
+  opamp's output CM: seed 1 trips at +1.06 mV with the preamp fed at vcm and at +2.94 mV at the
+  opamp's CM, 108 mV higher (F22). The preamp's trip moves up to 1.7 mV at the end codes over
+  +-130 mV of input CM, and at ss_cold the end codes lose their trip at -130 mV.
+
