@@ -23,5 +23,5 @@ Simulation came to 381 CPU-minutes. `make test` took 3394 s (56.6 min) and the w
 
 cmp_trim is two thirds of the work. Each run has about 470 time points a clock cycle, most of them
 on clkgen's gap-chain edges, over 3.5 us: the wake, the controller's search and two bisections
-(failure F23). The plan's 30 s a run needs a cheaper clkgen or fewer cycles. adc_pd now runs at every
-corner for the pd_mid row and simulates 9.6 us, and the adc runs follow.
+(failure F23). The plan's 30 s a run needs a cheaper clkgen or fewer cycles. adc and adc_pd, the
+whole circuit over 7 and 9.6 us at every corner, come next.
