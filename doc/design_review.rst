@@ -74,8 +74,8 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
    * - S3
      - no bench on the extracted network (5 fF more on one bottom node is 0.6 LSB of DNL)
      - serious
-     - open: the network is drawn in part (layout/cdn.tcl), not DRC-clean, LVS not run
-     - cdn's ratio row and the whole-circuit benches on the extracted netlist (not built yet)
+     - open: the network is drawn (layout/cdn.tcl), DRC clean in Magic and KLayout, C1's and C2's bottom nodes within 0.3 fF of each other; on the extracted netlist four vcm-lifted boosters do not start (F29), so the whole circuit still simulates the schematic
+     - signoff/cdn.toml's division_ratio row: 18..98 % on the extracted network (CI's run on a clean clone, 2026-12-24, commit 55aec69)
    * - D1
      - opamp offset integrated by C2: |DNL| 1.06 LSB at 2.1 mV
      - serious
@@ -90,7 +90,7 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
      - vcm's divider draws 40 uA from the reference, in power-down too
      - serious
      - vcm from a 2 x 125 kohm divider (at most 4.4 uA) and a vdda-powered buffer, both off in power-down
-     - adc_pd's current_ua sums vdda, vrefp and vrefn (0.447 uA at ff_hot); adc prints the reference's power apart (pref_mw)
+     - adc_pd's current_ua sums vdda, vrefp and vrefn (0.451 uA at ff_hot, CI's run, 55aec69); adc prints the reference's power apart (pref_mw)
    * - D4
      - oxide overstress in switches boosted from vcm (2.43 V, 2.02 V at ff_hot)
      - serious
@@ -145,7 +145,7 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
      - "largest voltage across any terminals" fails every boosted switch
      - serious
      - the stress figure is the largest of abs(Vgs), abs(Vgd), abs(Vds) a MOS
-     - stress, with its script's tests (not built yet)
+     - stress, with its script's tests (make script-tests): 2.58 V at ff_hot, missed (CI's run, 55aec69)
    * - A3
      - the MSB decision does not fit cycle 1
      - serious
@@ -159,5 +159,5 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
    * - A5
      - CI time over 30 minutes on 8 cores
      - serious
-     - open: cmp_trim is 83% of CI; a comparator bench without the network is the plan's answer
-     - doc/ci-time.md
+     - open: cmp_trim is two thirds of CI; the opamp cannot be left out of it while the output CM is off vcm (F22)
+     - doc/ci-time.md: 61 minutes, 381 CPU-minutes (CI's run, 55aec69)

@@ -401,3 +401,13 @@ extracted layout.
   opamp's CM, 108 mV higher (F22). The preamp's trip moves up to 1.7 mV at the end codes over
   +-130 mV of input CM, and at ss_cold the end codes lose their trip at -130 mV.
 
+## F32: the stress bench's first input, and its script's deck title (stress)
+
+- Seen: the first scratch run of the stress bench (2026-12-24) put -2.8 V differential into a
+  fourth conversion (pins at 2.2 and -0.6 V) and gave a false worst of 2.86 V. Its script would also
+  have read a deck title beginning with "m" as a MOS, because ngspice numbers the title line.
+- Cause: the bench's input expression took a fourth counter state; the script skipped no title.
+- Fix: the input holds -0.2 V after the first valid and the run stops at 3.75 us (pins 0.08..1.48 V,
+  codes 255 and 102); the script skips the first unnumbered line. A test of the script fails
+  without that guard.
+
