@@ -74,7 +74,7 @@ set num_threads=1
 * of devices above 1.98 V in 1.4 and 1.9 times the run time (scratch runs, ff_hot, 2026-12-24).
 * Peaks of single fast edges scatter by up to 75 mV at any of the three steps.
 save all
-tran 0.2n 3.75u 0 0.5n
+tran 0.2n 4.15u 0 0.5n
 listing e > stress_devices.txt
 set filetype=binary
 write stress.raw

@@ -58,7 +58,7 @@ save v(xadc.outp) v(xadc.outn) v(xadc.pop) v(xadc.pon) v(sgn) v(conv)
 alter @m.xadc.xota.xm7a.msky130_fd_pr__nfet_01v8[delvto] = -0.008
 alter vip dc = 0.8005
 alter vin dc = 0.7995
-tran 0.2n 2.1u 0 0.2n
+tran 0.2n 2.5u 0 0.2n
 let r = v(xadc.outp) - v(xadc.outn)
 let p = v(xadc.pop) - v(xadc.pon)
 meas tran tconv_a when v(conv)=0.81 rise=1
@@ -79,7 +79,7 @@ set sgn_a = "$&sgn_a"
 alter @m.xadc.xota.xm7a.msky130_fd_pr__nfet_01v8[delvto] = 0.008
 alter vip dc = 0.7995
 alter vin dc = 0.8005
-tran 0.2n 2.1u 0 0.2n
+tran 0.2n 2.5u 0 0.2n
 let r = v(xadc.outp) - v(xadc.outn)
 let p = v(xadc.pop) - v(xadc.pon)
 meas tran tconv_b when v(conv)=0.81 rise=1

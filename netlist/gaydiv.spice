@@ -22,4 +22,44 @@ cwpn pon vss 3f
 * vcm and vsum run to every block: about 300 um of metal, 30 fF
 cwvcm vcm vss 30f
 cwvsm vsum vss 30f
+* phase lines from clkgen to the network: about 150 um each, 15 fF
+cwrst rst vss 15f
+cwrstb rst_b vss 15f
+cwtrk trkp vss 15f
+cwtrkb trkp_b vss 15f
+cwsh sh vss 15f
+cwshb sh_b vss 15f
+cwtc1 tc1 vss 15f
+cwtc1b tc1_b vss 15f
+cwtop top vss 15f
+cwtopb top_b vss 15f
+cwc2r c2r vss 15f
+cwc2rb c2r_b vss 15f
+cwas as vss 15f
+cwasb as_b vss 15f
+cwax ax vss 15f
+cwaxb ax_b vss 15f
+cwhold hold vss 15f
+cwholdb hold_b vss 15f
+* phase lines to the opamp: about 100 um each, 10 fF
+cwaz az vss 10f
+cwazb az_b vss 10f
+cwc1 c1 vss 10f
+cwc1b c1_b vss 10f
+cwc2 c2 vss 10f
+cwc2b c2_b vss 10f
+* preamp's calibration and trim lines, about 50 um each, and the strobe, 30 um
+cwcal calp vss 5f
+cwcalb calp_b vss 5f
+cwt0 tp0 vss 5f
+cwt1 tp1 vss 5f
+cwt2 tp2 vss 5f
+cwt3 tp3 vss 5f
+cwt4 tp4 vss 5f
+cwt0b tp0_b vss 5f
+cwt1b tp1_b vss 5f
+cwt2b tp2_b vss 5f
+cwt3b tp3_b vss 5f
+cwt4b tp4_b vss 5f
+cwstb strobe vss 3f
 .ends gaydiv

@@ -108,12 +108,37 @@ xsvp rap gv1 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xsvn ran gv1 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsop rap gop outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xson ran gon outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ctrl-side plates: TGs, nfet W 1 / pfet W 2 (ctrl and vbr sit at 0.37 V at ss_cold, where the
+* ctrl-side plates: TGs, nfet W 1 / pfet W 2 (ctrl and vrr sit near 0.37 V at ss_cold, where the
 * nfet works, 0.65 V at tt, 0.92 V at ff_hot); pfets at L 0.18 for their leakage in power-down
-xsbp1 rbp c1 vbr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsbp1p rbp c1_b vbr vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsbn1 rbn c1 vbr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsbn1p rbn c1_b vbr vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbp1 rbp c1 vrr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbp1p rbp c1_b vrr vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbn1 rbn c1 vrr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbn1p rbn c1_b vrr vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- CM servo: Cr's reference vrr trimmed until the outputs' mean sits at vcm ------------------
+* The switched-capacitor loop holds out_cm - vcm = ctrl - vrr, so any error of a fixed reference
+* shows in full. A slow integrator on the sensed output CM moves vrr until the error is gone.
+* sense: 500 kohm a side (res_high_po w 0.35, l 538 um), ~1 uA at full swing
+xrop outp ocm vss sky130_fd_pr__res_high_po w=0.35 l=538
+xron outn ocm vss sky130_fd_pr__res_high_po w=0.35 l=538
+* 100 fF: ocm's ripple filtered at ~3 MHz
+xcocm ocm vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* error amplifier: nfet pair W/L 4/2 (offset ~1 mV sigma), 0.2 uA tail (0.8/1 of the nbf diode)
+xmst st nbf vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xmsa dsa vcm st vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsb vint ocm st vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsc dsa dsa vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsd vint dsa vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* integrator: Cint 1 pF to nbf, so that vint starts at nbf when the bias comes up and the trim
+* device below starts at its nominal current; Rz 200 kohm puts the zero on the switched-capacitor
+* loop's own lag (~0.2 us), so the servo settles without ringing
+xrz vint vz vss sky130_fd_pr__res_high_po w=0.35 l=215
+xcint vz nbf sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* trim: W 32/1 copies the nbf diode (20/1 at 5 uA), 8 uA at vint = nbf; its exponential range
+* covers the reference's error at every corner
+xmtr vrr vint vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* vrr's diode: W/L 1/0.35 at 8 uA, the density of vbr's replica, so vrr = vbr at the nominal trim
+xmrr vrr vrr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbp2 rbp c2 ctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbp2p rbp c2_b ctrl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsbn2 rbn c2 ctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -126,12 +151,15 @@ xmi2 pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58
 xmp1 ib pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp2 vbr pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp3 ctrl pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp4 vrr pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp5 dsa pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * nfet gates to vss
 xmn1 vcm1 pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn2 nbc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn3 xa pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn4 xb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn5 nbf pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn6 vint pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * nodes that would float between off devices
 xmd1 sump pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmd2 sumn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -151,6 +179,7 @@ xmd15 rap pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xmd16 ran pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmd17 rbp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmd18 rbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmd19 st pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- estimated wire loads (removed once drawn) ---------------------------------------------------
 * MIM bottom plates (metal3) to substrate, 10% of each cap, on its c1 terminal
