@@ -96,14 +96,15 @@ xccb zb outp sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 * ~25 MHz with 92..99 deg
 xcsp ctrl outp sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 xcsn ctrl outn sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-* Cr 20 fF a side: each cycle removes ~25% of a CM error
-xcrp rbp rap sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-xcrn rbn ran sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+* Cr 40 fF a side: each cycle removes ~40% of a CM error, so the outputs reach vcm within ~0.6 us
+* of a wake; the servo below removes the charge that its switches leave
+xcrp rbp rap sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
+xcrn rbn ran sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
 * boosted gates: gv1 from vcm in c1, gop/gon from each output in c2
 xbv1 vcm gv1 c1 c1_b vdda vss ota_boost
 xbop outp gop c2 c2_b vdda vss ota_boost
 xbon outn gon c2 c2_b vdda vss ota_boost
-* output-side plates: the band's switch class, boosted nfets W 1/0.15, ~2 kohm into 20 fF
+* output-side plates: the band's switch class, boosted nfets W 1/0.15, ~2 kohm into 40 fF
 xsvp rap gv1 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsvn ran gv1 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsop rap gop outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -114,10 +115,15 @@ xsbp1 rbp c1 vrr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xsbp1p rbp c1_b vrr vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsbn1 rbn c1 vrr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbn1p rbn c1_b vrr vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbp2 rbp c2 ctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbp2p rbp c2_b ctrl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbn2 rbn c2 ctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbn2p rbn c2_b ctrl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- CM servo: Cr's reference vrr trimmed until the outputs' mean sits at vcm ------------------
 * The switched-capacitor loop holds out_cm - vcm = ctrl - vrr, so any error of a fixed reference
-* shows in full. A slow integrator on the sensed output CM moves vrr until the error is gone.
+* shows in full, with the charge its own switches leave. An integrator on the sensed output CM
+* moves vrr until the error is gone.
 * sense: 500 kohm a side (res_high_po w 0.35, l 538 um), ~1 uA at full swing
 xrop outp ocm vss sky130_fd_pr__res_high_po w=0.35 l=538
 xron outn ocm vss sky130_fd_pr__res_high_po w=0.35 l=538
@@ -129,20 +135,16 @@ xmsa dsa vcm st vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 xmsb vint ocm st vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsc dsa dsa vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsd vint dsa vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* integrator: Cint 1 pF to nbf, so that vint starts at nbf when the bias comes up and the trim
-* device below starts at its nominal current; Rz 200 kohm puts the zero on the switched-capacitor
-* loop's own lag (~0.2 us), so the servo settles without ringing
+* integrator: Cint 0.5 pF to nbf, so that vint starts at nbf when the bias comes up and the trim
+* device below starts at its nominal current; Rz 200 kohm adds the proportional part, so the
+* servo settles within ~1 us of a wake with little ringing
 xrz vint vz vss sky130_fd_pr__res_high_po w=0.35 l=215
-xcint vz nbf sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-* trim: W 32/1 copies the nbf diode (20/1 at 5 uA), 8 uA at vint = nbf; its exponential range
-* covers the reference's error at every corner
-xmtr vrr vint vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* vrr's diode: W/L 1/0.35 at 8 uA, the density of vbr's replica, so vrr = vbr at the nominal trim
-xmrr vrr vrr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsbp2 rbp c2 ctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsbp2p rbp c2_b ctrl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsbn2 rbn c2 ctrl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsbn2p rbn c2_b ctrl vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcint vz nbf sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* trim: W 8/1 copies the nbf diode (20/1 at 5 uA), 2 uA at vint = nbf; its exponential range
+* covers the reference's error at every corner, and its gate (~70 fF) stays small beside Cint
+xmtr vrr vint vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* vrr's diode: W/L 0.42/0.35 at 2 uA, near vbr's replica density, so vrr starts near vbr
+xmrr vrr vrr vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- power-down: every gate to its rail, every other node to vss ---------------------------------
 xmi1 pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58

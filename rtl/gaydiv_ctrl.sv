@@ -1,7 +1,7 @@
 // Gaydiv controller
 
 module gaydiv_ctrl #(
-    parameter int N_WAKE = 12  // least cycles in WAKE: vcm, vsum, the CMFB and its servo settle (review R6)
+    parameter int N_WAKE = 11  // least cycles in WAKE: vcm, vsum, the CMFB and its servo settle (review R6)
 ) (
     input  logic       clk,
     input  logic       rst_n,
