@@ -53,20 +53,6 @@ proc mos {row type cx y0 w l src gate drn} {
     }
 }
 
-# Draw a bare n-diffusion of one source's size (0.29 um by w), whose stub rises
-proc junction {row cx y0 w net} {
-    global terms
-    set y1 [expr {$y0 + $w}]
-    rect ndiff [expr {$cx - 0.145}] $y0 [expr {$cx + 0.145}] $y1
-    rect ndc [expr {$cx - 0.085}] [expr {$y0 + 0.06}] [expr {$cx + 0.085}] [expr {$y1 - 0.06}]
-    rect locali [expr {$cx - 0.085}] [expr {$y0 - 0.02}] [expr {$cx + 0.085}] [expr {$y1 + 0.02}]
-    rect mcon [expr {$cx - 0.085}] [expr {$y0 + 0.06}] [expr {$cx + 0.085}] [expr {$y1 - 0.06}]
-    rect metal1 [expr {$cx - 0.115}] $y0 [expr {$cx + 0.115}] $y1
-    rect metal1 [expr {$cx - 0.13}] [expr {$y1 - 0.1}] [expr {$cx + 0.13}] [expr {$y1 + 0.35}]
-    rect via1 [expr {$cx - 0.13}] [expr {$y1 + 0.06}] [expr {$cx + 0.13}] [expr {$y1 + 0.32}]
-    lappend terms [list $net $cx up $row [expr {$y1 + 0.03}]]
-}
-
 # Draw a substrate or well tap, 1 um tall, whose stub rises
 proc tap {row type cx y0 net} {
     global terms
@@ -107,7 +93,6 @@ proc row_items {row x y0 items} {
         switch $kind {
             n { mos $row n $x $y0 $a $b $c $d $e }
             p { mos $row p $x $y0 $a $b $c $d $e; lappend island $x $a }
-            junction { junction $row $x $y0 $a $b }
             ptap { tap $row p $x $y0 $a }
             ntap { tap $row n $x $y0 $a; lappend island $x 1.0 }
             gap { set x [expr {$x + $a}]; continue }
@@ -140,13 +125,13 @@ proc booster {row x y0 name ref g on on_b} {
         [list n 0.84 0.15 vss $on_b $bb] \
         [list n 0.84 0.15 vss $on_b $ng] \
         [list n 0.84 0.15 $ng vdda $g] \
-        [list n 1.0 0.15 $ref $g $bb] \
+        [list n 2.0 0.15 $ref $g $bb] \
         [list n 0.42 0.15 $bb $on $x_] \
         [list n 0.42 0.15 $bb $g $x_] \
         [list ptap vss] \
         [list gap 1.2] \
-        [list p 0.42 0.18 $bt $g $x_] \
-        [list p 1.5 0.18 $bt $x_ $g] \
+        [list p 0.42 0.18 vdda $on $x_] \
+        [list p 2.5 0.18 $bt $x_ $g] \
         [list p 0.84 0.18 $bt $g vdda] \
         [list ntap $bt]]
     return [row_items $row $x $y0 $items]
@@ -156,11 +141,11 @@ proc booster {row x y0 name ref g on on_b} {
 
 # Boosters by column: row k1 (upper), row k2 (lower), cap size
 set columns {
-    {{binp vinp gin_p trk trk_b 7.07} {brp c2bp grs_p c2r c2r_b 7.07}}
-    {{bhdp outp ghd_p hold hold_b 7.07} {bshp vcm gshp sh sh_b 5}}
-    {{btc1 vcm gtc1 tc1 tc1_b 5} {btop vcm gtop top top_b 5}}
-    {{bhdn outn ghd_n hold hold_b 7.07} {bshn vcm gshn sh sh_b 3.3}}
-    {{binn vinn gin_n trk trk_b 7.07} {brn c2bn grs_n c2r c2r_b 7.07}}
+    {{binp vinp gin_p trk trk_b 8.5} {brp vcm grs_p c2r c2r_b 7.4}}
+    {{bhdp outp ghd_p hold hold_b 8.5} {bshp vcm gshp sh sh_b 11}}
+    {{btc1 vcm gtc1 tc1 tc1_b 10.4} {btop vcm gtop top top_b 10.4}}
+    {{bhdn outn ghd_n hold hold_b 8.5} {bshn vcm gshn sh sh_b 6.8}}
+    {{binn vinn gin_n trk trk_b 8.5} {brn vcm grs_n c2r c2r_b 7.4}}
 }
 set column_width 27.6
 
@@ -168,8 +153,7 @@ set column_width 27.6
 # C1 bottom node's devices stand together on the outer side of the share switch and the C2 bottom
 # node's on the inner side, each group with its own reference switch, so that neither node's
 # track runs past the other's stubs. Each C1 bottom node carries the junctions that its C2 node
-# carries, in the same widths, and a bare n-diffusion (item junction) stands in for the source of
-# the C2 node's booster switch. The top switches stand at the middle, so that their boosted gate
+# carries, in the same widths. The top switches stand at the middle, so that their boosted gate
 # lines stay short.
 proc main_row {s} {
     set o [dict get {p n n p} $s]
@@ -196,14 +180,14 @@ proc main_row {s} {
         $reference_c1 \
         {gap 0.8} \
         {ptap vss} \
-        [list junction 1.0 c1b$s] \
-        [list n 1 0.15 vcm vss c1b$s] \
+        [list n 2 0.15 vcm vss c1b$s] \
         [list n 2 0.15 vsum vss c1b$s] \
         [list n 2 0.15 vsum vss c1b$s] \
         [list n 0.84 0.15 c1b$s gsh$s c2b$s] \
         [list n 2 0.15 c2b$s as vsum] \
         [list n 2 0.15 c2b$s ax vsum] \
-        [list n 1 0.15 c2b$s grs_$s vcm] \
+        [list n 2 0.15 c2b$s grs_$s vcm] \
+        [list n 1.5 0.15 c2t$s grs_$s vcm] \
         {ptap vss} \
         {gap 0.8} \
         $reference_c2 \
@@ -266,12 +250,14 @@ proc draw_rows {y_k2 y_k1 y_m} {
     set columns_of [dict create]; set booster_row [dict create]
     foreach column $columns index {0 1 2 3 4} {
         set cx0 [expr {$ax0 + $index * $column_width}]
-        foreach spec $column row {k1 k2} y0 [list $y_k1 $y_k2] capx {1.0 14.0} {
+        set capx 1.0
+        foreach spec $column row {k1 k2} y0 [list $y_k1 $y_k2] {
             lassign $spec name ref g on on_b cw
             booster $row [expr {$cx0 + 1.0}] $y0 b$name $ref $g $on $on_b
             dict set columns_of b$name [list $cx0 [expr {$cx0 + $column_width}]]
             dict set booster_row b$name $row
             lappend caps [list b$name $row $cw [expr {$cx0 + $capx}]]
+            set capx [expr {$capx + $cw + 3.0}]
         }
     }
     set left [expr {$middle - 1.5 - [row_length [main_row p]] + $pitch}]
@@ -309,11 +295,10 @@ lappend keys(a) shield.1 shield.2
 # Order the tracks from the bottom up. C1 floats while C2 is emptied and reset, and any coupling
 # from C1's bottom node to a node that has moved by the next division changes C1's charge: about
 # 0.15% of the division for each fF to C2's bottom node. So the C1 bottom tracks lie lowest in
-# channel a, where their stubs are short, between vss shields. In channel c2 the C2 bottom tracks
-# keep away from the c2r boosters' gate lines, which swing 2.4 V just before each division.
+# channel a, where their stubs are short, between vss shields.
 set preferred [dict create \
     a {c1bp shield.1 c1bn shield.2 c2bp c2bn vdda vrefp vcm vrefn c1tp c2tp c1tn c2tn sump sumn ap an outn outp vinn vinp vsum vss} \
-    c2 {c2bp vss c2bn vdda vcm gtop gshn gshp bb.k2 bt.k2 ng.k2 x.k2 grs_n grs_p}]
+    c2 {vss vdda vcm gtop gshn gshp bb.k2 bt.k2 ng.k2 x.k2 grs_n grs_p}]
 foreach channel $channel_order {
     set unique [lsort -unique $keys($channel)]
     set ordered {}
@@ -334,7 +319,9 @@ proc stack {channel y} {
     return [expr {$y - $track_pitch}]
 }
 set cap_y 0.5
-set top [stack d 9.5]
+set cap_largest 0.0
+foreach column $columns { foreach spec $column { set cap_largest [expr {max($cap_largest, [lindex $spec end])}] } }
+set top [stack d [expr {$cap_y + $cap_largest + 1.93}]]
 set y_k2 [expr {$top + 1.4}]
 set top [stack c2 [expr {$y_k2 + 1.5 + 0.35 + 0.9}]]
 set top [stack c1 [expr {$top + 1.4}]]
@@ -488,12 +475,12 @@ foreach pair $array_nets c {1 2 3 4 5 6} {
     join_at a $top_net $xt
 }
 
-# Trim plates: the C2 bottom node's riser to its booster has no twin on C1's bottom node, so a
-# metal2 plate on vss under each C1 unit gives that node the same capacitance, with no long wire
-# that would couple it to other nets. The sizes bring the two nodes of a side within 0.3 fF in
-# the extracted netlist.
-set trim {p {14.0 14.36} n {12.0 12.04}}
-foreach {side c} {p 2 n 5} {
+# Trim plate: while C1 floats between divisions, its bottom node loses charge through its 1.2 fF to
+# C2's bottom node, which swings by the division's voltage, and the ratio falls by about 0.1%. The
+# n side's C1 bottom node is drawn 2.6 fF larger than its C2 node, which makes up for that there;
+# a metal2 plate on vss under C1p gives the p side a like surplus.
+set trim {p {6.0 6.0}}
+foreach {side c} {p 2} {
     lassign [dict get $trim $side] w h
     set x0 [column_x $c]; set y0 [row_y 1]; set xc [expr {$x0 + $cell_w / 2.0}]
     set lead [expr {$x0 - $column_gap / 2.0}]
@@ -547,7 +534,6 @@ proc free_x {x y0 y1 lo hi} {
 }
 
 # Join each net that has tracks in more than one channel
-set apart {grs_p c2bp grs_n c2bn}
 set nets {}
 dict for {key xs} $points { lappend nets [lindex [split $key ,] 1] }
 foreach net [lsort -unique $nets] {
@@ -566,15 +552,7 @@ foreach net [lsort -unique $nets] {
     if {[regexp {^(b\w+)\.} $net -> owner]} { lassign [dict get $columns_of $owner] lo hi; set lo [expr {$lo + 0.5}]; set hi [expr {$hi - 0.5}] }
     set y0 [expr {[tcl::mathfunc::min {*}$heights] - 0.2}]
     set y1 [expr {[tcl::mathfunc::max {*}$heights] + 0.2}]
-    # Keep a c2r booster's gate riser 5 um from its C2 bottom node's riser, for the same reason
-    set kept $metal4
-    if {[dict exists $apart $net] && [info exists riser_x([dict get $apart $net])]} {
-        set other $riser_x([dict get $apart $net])
-        lappend metal4 [list [expr {$other - 4.5}] $y0 [expr {$other + 4.5}] $y1]
-    }
     set x [free_x $mean $y0 $y1 $lo $hi]
-    set metal4 $kept
-    set riser_x($net) $x
     drop $x $y0 $y1 $heights
     foreach channel $found { join_at $channel $net $x }
 }
@@ -625,6 +603,21 @@ foreach {one other} {c1tp c2tp c1tn c2tn} {
         set both [list [expr {min($a0, $b0)}] [expr {max($a1, $b1)}]]
         dict set extent $channel,$one $both
         dict set extent $channel,$other $both
+    }
+}
+
+# Give the two c2r gate lines the same length in every channel, the shorter one stretched on its
+# outer end: the charge that each c2r switch leaves on C2 follows its gate's lift, so the two
+# lines must carry the same load.
+foreach channel $channel_order {
+    if {![dict exists $extent $channel,grs_p] || ![dict exists $extent $channel,grs_n]} { continue }
+    lassign [dict get $extent $channel,grs_p] p0 p1
+    lassign [dict get $extent $channel,grs_n] n0 n1
+    set extra [expr {($p1 - $p0) - ($n1 - $n0)}]
+    if {$extra > 0} {
+        dict set extent $channel,grs_n [list $n0 [expr {$n1 + $extra}]]
+    } else {
+        dict set extent $channel,grs_p [list [expr {$p0 + $extra}] $p1]
     }
 }
 

@@ -11,21 +11,23 @@ xc1n c1tn c1bn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xc2p c2tp c2bp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xc2n c2tn c2bn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-* ---- boosted gates (cdn_boost): gate = reference node + ~0.88 vdda while the phase is high ---------
-* Those lifted from vcm use a 50 fF capacitor (cw=5): their switches are small, and each turn-on
-* takes its charge from vcm
-xbinp vinp gin_p trk trk_b vdda vss cdn_boost
-xbinn vinn gin_n trk trk_b vdda vss cdn_boost
-xbhdp outp ghd_p hold hold_b vdda vss cdn_boost
-xbhdn outn ghd_n hold hold_b vdda vss cdn_boost
-xbtc1 vcm gtc1 tc1 tc1_b vdda vss cdn_boost cw=5
-xbtop vcm gtop top top_b vdda vss cdn_boost cw=5
-* share switch, one booster a side: the n side passes 0.30..0.80 V, so its lift is cut to 0.75 vdda
-* (cw 3.3: Vgs 1.90 V at 0.30 V, ff_hot) to keep its oxide under 1.98 V
-xbshp vcm gshp sh sh_b vdda vss cdn_boost cw=5
-xbshn vcm gshn sh sh_b vdda vss cdn_boost cw=3.3
-xbrp c2bp grs_p c2r c2r_b vdda vss cdn_boost
-xbrn c2bn grs_n c2r c2r_b vdda vss cdn_boost
+* ---- boosted gates (cdn_boost): gate = reference node + vdda x Cb/(Cb + load) while the phase is high
+* Each Cb is sized against its drawn load: about 25 fF of wire and 7 fF of gates on g, 20 fF on bt.
+* Lifts in the extracted netlist at tt. Input and hold (cw 8.5): 0.78 vdda
+xbinp vinp gin_p trk trk_b vdda vss cdn_boost cw=8.5
+xbinn vinn gin_n trk trk_b vdda vss cdn_boost cw=8.5
+xbhdp outp ghd_p hold hold_b vdda vss cdn_boost cw=8.5
+xbhdn outn ghd_n hold hold_b vdda vss cdn_boost cw=8.5
+* tops to vcm (cw 10.4): 0.84 vdda
+xbtc1 vcm gtc1 tc1 tc1_b vdda vss cdn_boost cw=10.4
+xbtop vcm gtop top top_b vdda vss cdn_boost cw=10.4
+* share switch, one booster a side. p (cw 11): 0.87 vdda. The n side passes 0.30..0.80 V, so its lift
+* is the largest that keeps its oxide under 1.98 V (cw 6.8: 0.70 vdda, Vgs 1.89 V at 0.30 V, ff_hot)
+xbshp vcm gshp sh sh_b vdda vss cdn_boost cw=11
+xbshn vcm gshn sh sh_b vdda vss cdn_boost cw=6.8
+* C2 reset (cw 7.4): 0.68 vdda, Vgs 1.82 V at vsum 0.30 V, ff_hot
+xbrp vcm grs_p c2r c2r_b vdda vss cdn_boost cw=7.4
+xbrn vcm grs_n c2r c2r_b vdda vss cdn_boost cw=7.4
 
 * ---- sampling: summing nodes to vsum (opens first), input onto CA ----------------------------------
 * rst: W 2 um at Vgs >= 1.37 V (ss_cold, node 0.25 V): ~400 ohm, tau 0.2 ns with 0.5 pF
@@ -91,43 +93,32 @@ xmbxp c2bp ax vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xmbsn c2bn as vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbxn c2bn ax vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- C2's bottom to vcm before a division (c2r), with C2's top floating --------------------------
-* W 1 um, gate boosted from the bottom node itself, which rises from vsum to vcm (tracking, so Vgs
-* stays 0.88 vdda): ~1 kohm into C2's bottom parasitic, done in a gap
-xmrsp c2bp grs_p vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrsn c2bn grs_n vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- C2's plates to vcm before a division (c2r) -------------------------------------------------
+* Both plates go to vcm together, so C2 starts each division empty whatever its top plate's
+* parasitic. With the top left floating, C2 kept 19..20 mV, 1.6 mV apart between the sides.
+* The gate is lifted from vcm, not from C2's bottom: lifting from the bottom took Cb's bottom
+* charge out of that node and left no time to settle in the 2 ns of c2r at ss_cold.
+* bottom W 2 um, top W 1.5 um: their RC products to the two plates' parasitics match, so C2 stays
+* empty while both plates rise
+xmrsp c2bp grs_p vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrsn c2bn grs_n vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrtp c2tp grs_p vcm vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmrtn c2tn grs_n vcm vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * C1's bottom carries an off copy of it, so that both bottom nodes keep equal junctions
-xmq3p c1bp vss vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmq3n c1bn vss vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq3p c1bp vss vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq3n c1bn vss vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- estimated wire loads (removed once drawn) -------------------------------------------------
-* MIM bottom plate (metal3) to substrate: about 10% of the 0.50 pF cap, on each c1 terminal, equal on
-* C1 and C2 so that it cancels in the division ratio
-cpap ap vss 50f
-cpan an vss 50f
-cp1p c1bp vss 50f
-cp1n c1bn vss 50f
-cp2p c2bp vss 50f
-cp2n c2bn vss 50f
-* summing nodes: CA and C2 top plates' fringe and about 100 um of metal to the opamp: 10 fF
-cpsp sump vss 10f
-cpsn sumn vss 10f
-* C1 and C2 top nodes: plate fringe and 30 um of metal: 5 fF
-cpt1p c1tp vss 5f
-cpt1n c1tn vss 5f
-cpt2p c2tp vss 5f
-cpt2n c2tn vss 5f
 .ends cdn
 
 * cdn_boost: a gate booster for one nfet switch (or several on one node).
-* While `on` is high, g = ref + vdda x Cb/(Cb + Cg): the switch sees Vgs of about 0.88 vdda at any
+* While `on` is high, g = ref + vdda x Cb/(Cb + Cg): the switch sees Vgs of about 0.85 vdda at any
 * node voltage, and no device sees more than vdda across its oxide in a formed channel.
 * Off (on low): Cb charges to vdda (bt to vdda through mpc, bb to vss through mnc); g held at vss.
 * On: mx1 pulls x (mp2's gate) to bb, mp2 joins bt to g, mb puts bb on ref, so bt = ref + vdda.
-* The pfets' n-well is bt, always the highest node of the cell. Pfets at L = 0.18 um: at 0.15 um they
+* The pfets' n-well is bt, always the highest node of the cell; mpx's source is vdda. Pfets at L = 0.18 um: at 0.15 um they
 * leak about 40 times as much at ff, 85 C (failure F20).
 .subckt cdn_boost ref g on on_b vdda vss cw=7.07
-* Cb: cw x cw um MIM; 7.07 um = 100 fF, about 8 x a 4 um switch's gate plus this cell's drains
+* Cb: cw x cw um MIM, 2 fF/um2
 xcb bt bb sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
 * charge Cb in off: bottom to vss, top to vdda (mpc on while g is low)
 xmnc bb on_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -135,15 +126,13 @@ xmpc vdda g bt bt sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 
 * hold g at vss in off; mg1 (gate vdda) keeps mg2's Vds at most vdda - Vth when g is boosted
 xmg1 g vdda ng vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmg2 ng on_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* join bt to g in on: W 1.5 um charges the switch gate in well under 1 ns
-xmp2 g x bt bt sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.44 as=0.44 pd=3.58 ps=3.58
-* mp2's gate: at bt in off (mpx, on while g is low), at bb in on (mx1 starts it, mx3 holds it)
-xmpx x g bt bt sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* join bt to g in on: W 2.5 um, so that a c2r gate is up within its 2 ns phase at ss_cold
+xmp2 g x bt bt sky130_fd_pr__pfet_01v8 w=2.5 l=0.18 ad=0.73 as=0.73 pd=5.58 ps=5.58
+* mp2's gate: at vdda in off (mpx), at bb in on (mx1 starts it, mx3 holds it). mpx is off as
+* soon as `on` rises, so mx1 does not fight it while bb floats (F29).
+xmpx x on vdda bt sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmx1 x on bb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmx3 x g bb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* bb onto the reference node once g is high: W 1 um
-xmb bb g ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- estimated wire loads (removed once drawn) ----
-* Cb's bottom plate to substrate, 10% of Cb
-cpbb bb vss {0.2e-15*cw*cw}
+* bb onto the reference node once g is high: W 2 um, for the same 2 ns
+xmb bb g ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends cdn_boost
