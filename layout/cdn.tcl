@@ -290,14 +290,16 @@ foreach cap $caps {
     lappend keys(d) [track_key $name.bt $row] [track_key $name.bb $row]
 }
 lappend keys(b1) {*}$unused_ports
-lappend keys(a) shield.1 shield.2
+lappend keys(a) shield.1 shield.2 shield.3
 
 # Order the tracks from the bottom up. C1 floats while C2 is emptied and reset, and any coupling
 # from C1's bottom node to a node that has moved by the next division changes C1's charge: about
 # 0.15% of the division for each fF to C2's bottom node. So the C1 bottom tracks lie lowest in
-# channel a, where their stubs are short, between vss shields.
+# channel a, where their stubs are short, between vss shields. A third shield keeps the C2 top
+# tracks off the summing nodes: C2's top rises by vcm - vsum at the first c2r after track, and
+# charge coupled into one summing node more than the other is an offset of the whole conversion.
 set preferred [dict create \
-    a {c1bp shield.1 c1bn shield.2 c2bp c2bn vdda vrefp vcm vrefn c1tp c2tp c1tn c2tn sump sumn ap an outn outp vinn vinp vsum vss} \
+    a {c1bp shield.1 c1bn shield.2 c2bp c2bn vdda vrefp vcm vrefn c1tp c2tp c1tn c2tn shield.3 sump sumn ap an outn outp vinn vinp vsum vss} \
     c2 {vss vdda vcm gtop gshn gshp bb.k2 bt.k2 ng.k2 x.k2 grs_n grs_p}]
 foreach channel $channel_order {
     set unique [lsort -unique $keys($channel)]
@@ -581,7 +583,7 @@ dict for {key xs} $points {
 }
 
 # Run the shields across the channel, and join them to vss by a strap at its right end
-set shields {shield.1 shield.2}
+set shields {shield.1 shield.2 shield.3}
 set right 0.0
 dict for {key range} $extent {
     if {[string match a,* $key]} { set right [expr {max($right, [lindex $range 1])}] }
