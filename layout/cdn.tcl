@@ -145,7 +145,7 @@ set columns {
     {{bhdp outp ghd_p hold hold_b 8.5} {bshp vcm gshp sh sh_b 11}}
     {{btc1 vcm gtc1 tc1 tc1_b 10.4} {btop vcm gtop top top_b 10.4}}
     {{bhdn outn ghd_n hold hold_b 8.5} {bshn vcm gshn sh sh_b 6.8}}
-    {{binn vinn gin_n trk trk_b 8.5} {brn vcm grs_n c2r c2r_b 7.4}}
+    {{binn vinn gin_n trk trk_b 8.5} {brn vcm grs_n c2r c2r_b 7.6}}
 }
 set column_width 27.6
 
@@ -154,7 +154,9 @@ set column_width 27.6
 # node's on the inner side, each group with its own reference switch, so that neither node's
 # track runs past the other's stubs. Each C1 bottom node carries the junctions that its C2 node
 # carries, in the same widths. The top switches stand at the middle, so that their boosted gate
-# lines stay short.
+# lines stay short. The gap after the hold switch moves the input and hold switches out from under
+# C1's exits: C1 floats while the output steps in each accumulation, and 1.3 fF from C1's bottom
+# node to the output side made each division 0.26% short in the whole converter.
 proc main_row {s} {
     set o [dict get {p n n p} $s]
     if {$s eq "p"} {
@@ -172,6 +174,7 @@ proc main_row {s} {
         [list n 4 0.15 vin$s gin_$s a$s] \
         [list n 4 0.15 out$s ghd_$s a$s] \
         {ptap vss} \
+        {gap 4.0} \
         [list n 2 0.15 c2t$s as sum$s] \
         [list n 2 0.15 c2t$s ax sum$o] \
         {ptap vss} \
@@ -468,6 +471,11 @@ foreach pair $array_nets c {1 2 3 4 5 6} {
     set ty $track_y(a,$bottom_net)
     drop $xb [expr {$ty - 0.2}] [expr {$y0 + 17.64}] [list $ty]
     join_at a $bottom_net $xb
+
+    # Keep other nets' risers 3 um from a C1 bottom drop, which floats between divisions
+    if {[string match c1b* $bottom_net]} {
+        lappend metal4 [list [expr {$xb - 3.0}] [expr {$ty - 0.2}] [expr {$xb + 3.0}] [expr {$y0 + 17.64}]]
+    }
 
     # top plate: lower corner to the near lane
     exit_rect metal4 $side $xc [expr {$near - 0.2}] [expr {$y0 + 0.1}] [expr {$x0 + 1.2}] [expr {$y0 + 1.2}]

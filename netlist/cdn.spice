@@ -25,9 +25,12 @@ xbtop vcm gtop top top_b vdda vss cdn_boost cw=10.4
 * is the largest that keeps its oxide under 1.98 V (cw 6.8: 0.70 vdda, Vgs 1.89 V at 0.30 V, ff_hot)
 xbshp vcm gshp sh sh_b vdda vss cdn_boost cw=11
 xbshn vcm gshn sh sh_b vdda vss cdn_boost cw=6.8
-* C2 reset (cw 7.4): 0.68 vdda, Vgs 1.82 V at vsum 0.30 V, ff_hot
+* C2 reset (cw 7.4): 0.68 vdda, Vgs 1.82 V at vsum 0.30 V, ff_hot. What each c2r switch leaves on C2
+* at turn-off follows its gate's lift and speed, and the two must cancel between the sides: xbrn's
+* Cb is set on the extracted network (cw 7.6: ratio error 0.03 / 0.09% at ss_cold / ff_hot, against
+* 0.12 / 0.07% with 7.4)
 xbrp vcm grs_p c2r c2r_b vdda vss cdn_boost cw=7.4
-xbrn vcm grs_n c2r c2r_b vdda vss cdn_boost cw=7.4
+xbrn vcm grs_n c2r c2r_b vdda vss cdn_boost cw=7.6
 
 * ---- sampling: summing nodes to vsum (opens first), input onto CA ----------------------------------
 * rst: W 2 um at Vgs >= 1.37 V (ss_cold, node 0.25 V): ~400 ohm, tau 0.2 ns with 0.5 pF
