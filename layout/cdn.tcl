@@ -487,7 +487,7 @@ foreach pair $array_nets c {1 2 3 4 5 6} {
 
 # Trim plate: while C1 floats between divisions, its bottom node loses charge through its 1.2 fF to
 # C2's bottom node, which swings by the division's voltage, and the ratio falls by about 0.1%. The
-# n side's C1 bottom node is drawn 2.6 fF larger than its C2 node, which makes up for that there;
+# n side's C1 bottom node is drawn 2.4 fF larger than its C2 node, which makes up for that there;
 # a metal2 plate on vss under C1p gives the p side a like surplus.
 set trim {p {6.0 6.0}}
 foreach {side c} {p 2} {
