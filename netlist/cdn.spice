@@ -115,7 +115,10 @@ xmq3n c1bn vss vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * cdn_boost: a gate booster for one nfet switch (or several on one node).
 * While `on` is high, g = ref + vdda x Cb/(Cb + Cg): the switch sees Vgs of about 0.85 vdda at any
-* node voltage, and no device sees more than vdda across its oxide in a formed channel.
+* node voltage, and once settled no device sees more than vdda across its oxide in a formed channel.
+* Note that at turn-on, before mb lifts it, bb floats and follows bt down as g takes its charge:
+* 0.19 V below vss for about 0.3 ns on the c2r boosters (extracted, ff_hot), so mx1 briefly sees
+* vdda + 0.19 V.
 * Off (on low): Cb charges to vdda (bt to vdda through mpc, bb to vss through mnc); g held at vss.
 * On: mx1 pulls x (mp2's gate) to bb, mp2 joins bt to g, mb puts bb on ref, so bt = ref + vdda.
 * The pfets' n-well is bt, always the highest node of the cell; mpx's source is vdda. Pfets at L = 0.18 um: at 0.15 um they
