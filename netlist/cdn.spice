@@ -116,13 +116,14 @@ xmq3n c1bn vss vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * cdn_boost: a gate booster for one nfet switch (or several on one node).
 * While `on` is high, g = ref + vdda x Cb/(Cb + Cg): the switch sees Vgs of about 0.85 vdda at any
 * node voltage, and once settled no device sees more than vdda across its oxide in a formed channel.
-* Note that at turn-on, before mb lifts it, bb floats and follows bt down as g takes its charge:
-* 0.19 V below vss for about 0.3 ns on the c2r boosters (extracted, ff_hot), so mx1 briefly sees
-* vdda + 0.19 V.
+* Note that the turn-on is not yet within that bound (extracted, ff_hot, cdn_ratio's 0.3 ns edges):
+* bb floats until mb lifts it and follows bt down by up to 0.19 V as g takes its charge, so mx1
+* sees up to 2.18 V for about 0.3 ns; and bt rises with bb ahead of g, so mpc and mp2 see up to
+* 2.12 V between bt and g.
 * Off (on low): Cb charges to vdda (bt to vdda through mpc, bb to vss through mnc); g held at vss.
 * On: mx1 pulls x (mp2's gate) to bb, mp2 joins bt to g, mb puts bb on ref, so bt = ref + vdda.
-* The pfets' n-well is bt, always the highest node of the cell; mpx's source is vdda. Pfets at L = 0.18 um: at 0.15 um they
-* leak about 40 times as much at ff, 85 C (failure F20).
+* The pfets' n-well is bt, always the highest node of the cell; mpx's source is vdda. Pfets at
+* L = 0.18 um: at 0.15 um they leak about 40 times as much at ff, 85 C (failure F20).
 .subckt cdn_boost ref g on on_b vdda vss cw=7.07
 * Cb: cw x cw um MIM, 2 fF/um2
 xcb bt bb sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
