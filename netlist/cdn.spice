@@ -11,7 +11,7 @@ xc1n c1tn c1bn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xc2p c2tp c2bp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xc2n c2tn c2bn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-* ---- boosted gates (cdn_boost): gate = reference node + vdda x Cb/(Cb + load) while the phase is high
+* ---- boosted gates (cdn_boost): gate = reference + vdda x Cb/(Cb + load) while the phase is high
 * Each Cb is sized against its drawn load: about 25 fF of wire and 7 fF of gates on g, 20 fF on bt.
 * Lifts in the extracted netlist at tt. Input and hold (cw 8.5): 0.78 vdda
 xbinp vinp gin_p trk trk_b vdda vss cdn_boost cw=8.5
@@ -21,8 +21,9 @@ xbhdn outn ghd_n hold hold_b vdda vss cdn_boost cw=8.5
 * tops to vcm (cw 10.4): 0.84 vdda
 xbtc1 vcm gtc1 tc1 tc1_b vdda vss cdn_boost cw=10.4
 xbtop vcm gtop top top_b vdda vss cdn_boost cw=10.4
-* share switch, one booster a side. p (cw 11): 0.87 vdda. The n side passes 0.30..0.80 V, so its lift
-* is the largest that keeps its oxide under 1.98 V (cw 6.8: 0.70 vdda, Vgs 1.89 V at 0.30 V, ff_hot)
+* share switch, one booster a side. p (cw 11): 0.87 vdda. The n side passes 0.30..0.80 V, so its
+* lift is the largest that keeps its oxide under 1.98 V (cw 6.8: 0.70 vdda, Vgs 1.89 V at 0.30 V,
+* ff_hot)
 xbshp vcm gshp sh sh_b vdda vss cdn_boost cw=11
 xbshn vcm gshn sh sh_b vdda vss cdn_boost cw=6.8
 * C2 reset (cw 7.4): 0.68 vdda, Vgs 1.82 V at vsum 0.30 V, ff_hot. What each c2r switch leaves on C2
