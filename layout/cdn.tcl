@@ -155,8 +155,8 @@ set column_width 27.6
 # track runs past the other's stubs. Each C1 bottom node carries the junctions that its C2 node
 # carries, in the same widths. The top switches stand at the middle, so that their boosted gate
 # lines stay short. The gap after the hold switch moves the input and hold switches out from under
-# C1's exits: C1 floats while the output steps in each accumulation, and 1.3 fF from C1's bottom
-# node to the output side made each division 0.26% short in the whole converter.
+# C1's exits: C1 floats while the output steps in each accumulation, so its bottom node must keep
+# away from CA's bottom and the output (1.3 fF without the gap, 0.9 fF with it).
 proc main_row {s} {
     set o [dict get {p n n p} $s]
     if {$s eq "p"} {
