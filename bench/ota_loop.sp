@@ -3,16 +3,11 @@ ota_loop: opamp differential and CMFB loop gain in accumulation
 .param vb = {0.8 + 0.85*vdd}
 
 vdd vdda 0 {vdd}
-* bias: 20 uA sunk from ib as bias does; preamp's two 10 uA
-iib ib 0 20u
-iipre ib_pre 0 10u
-iitrim ib_trim 0 10u
-* references: vcm through the bias divider's 6.25 kohm (10 pF there), vsum buffered (~100 ohm)
-vcms vcms 0 0.8
-rcm vcms vcm 6.25k
-ccm vcm 0 10p
-vsums vsums 0 0.25
-rsum vsums vsum 100
+* the bias block, awake: vcm and vsum from its buffers, ib, ib_pre and ib_trim from its mirrors;
+* bias_ok drives one logic input
+xbias pd pd_b vrefp vrefn vcm vsum ib ib_pre ib_trim bias_ok vdda 0 bias
+xok okl bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+rok vdda okl 100k
 vrp vrps 0 1.3
 vrn vrns 0 0.3
 rrp vrps vrefp 50
@@ -46,6 +41,7 @@ rl8 0 ax 1k
 rl9 0 c2_b 1k
 rl10 0 c1 1k
 rl11 0 pd 1k
+rh13 hi pd_b 1k
 rl12 0 c2r 1k
 rl13 0 az 1k
 rh12 hi az_b 1k
@@ -74,11 +70,14 @@ xcdn vinp vinn vrefp vrefn vcm vsum sump sumn outp outn rst rst_b trk trk_b sh s
 xpre outp outn pop pon vcm cal cal_b t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b ib_pre ib_trim pd
 + vdda 0 preamp
 
-* DC only: summing nodes at vsum, outputs at vcm
+* DC only: summing nodes at vsum
 lsp sump vsum 1T
 lsn sumn vsum 1T
-lop outp vcm 1T
-lon outn vcm 1T
+* DC only: outputs at vcm, through a copy of it so that the output stage's DC current, which the
+* held CMFB does not null, stays off the bias block's buffer
+evcm vcmc 0 vcm 0 1
+lop outp vcmc 1T
+lon outn vcmc 1T
 * DC only: charge-held nodes (see the title comment)
 vbst vbst 0 {vb}
 lct xota.ctrl xota.vbr 1T
@@ -92,6 +91,11 @@ lzn xota.nzn xota.fsn 1T
 
 .control
 set num_threads=1
+* the references and the opamp's bias as the bias block delivers them
+op
+let vcm_op = v(vcm)
+let vsum_op = v(vsum)
+let ib_pin = v(ib)
 save v(outp) v(outn) v(oap) v(oan) v(sump) v(sumn) v(xota.ctrl) i(vzp) i(vzn)
 ac dec 20 100 10G
 * run 1: DM voltage injection
@@ -137,5 +141,9 @@ let cm_pm_deg = 180 + cm_ph
 let cm_ugf_mhz = cm_ugf / 1e6
 meas ac cm_t1m find cmag at=1e6
 print pm_deg ugf_mhz gain_margin_db t0db dc_gain_db cm_pm_deg cm_ugf_mhz cm_t1m
+let vcm_op = op1.vcm_op
+let vsum_op = op1.vsum_op
+let ib_pin = op1.ib_pin
+print vcm_op vsum_op ib_pin
 .endc
 .end

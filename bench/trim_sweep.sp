@@ -4,12 +4,18 @@ vdd vdda 0 {vdd}
 * the latch on its own supply: a DC op may leave its SR latch at the metastable point, whose
 * crowbar current is no part of the preamp's idd_ua
 vddl vddl 0 {vdd}
-* bias currents, sunk out of the pins as the bias block does
-iipre ib_pre 0 10u
-iitrim ib_trim 0 10u
-* vcm: 0.8 V through the bias divider's ~25 kohm
-vcm vcms 0 0.8
-rcm vcms vcm 25k
+* the bias block, awake, on its own supply: ib_pre, ib_trim and vcm from it as in the converter
+* (the opamp, which takes ib_ota, is not in this bench); bias_ok drives one logic input
+vrp vrp0 0 1.3
+rrp vrp0 vrefp 50
+vrn vrn0 0 0.3
+rrn vrn0 vrefn 50
+vpdb pdbs 0 {vdd}
+rpdb pdbs pd_b 1k
+vddb vddb 0 {vdd}
+xbias pd pd_b vrefp vrefn vcm vsum ib_ota ib_pre ib_trim bias_ok vddb 0 bias
+xok okl bias_ok 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+rok vddb okl 100k
 * differential input vd split symmetrically about 0.8 V by two equal resistors, then 1 kohm a pin
 vc cmi 0 0.8
 ra inps cmi 1k
@@ -45,7 +51,8 @@ vcal cals 0 pwl(0 {vdd} 20n {vdd} 20.5n 0)
 vcalb calbs 0 pwl(0 0 20n 0 20.5n {vdd})
 rcal cals cal 1k
 rcalb calbs cal_b 1k
-vpd pd 0 0
+vpd pds 0 0
+rpd pds pd 1k
 vstr strobe 0 0
 
 * the cal switches' booster has no defined charge in the operating point either, and left the
@@ -68,10 +75,12 @@ let vh = @vdd[dc]
 * carried from one transient to the next: made before the first, so they stay in the const plot
 let code = 0
 let est = 0
+* Steps of at most 2 ns keep the run near its budget with the bias block in: at 1 ns every trip,
+* step and the gain came out the same to 0.1 uV (scratch runs at tt, 2026-12-24).
 * coarse run, code 0 (all bits low, as set above): -150 mV up to +50 mV and back
 alter vdo dc = -0.15
 alter @vdr[pwl] = [ 0 0 150n 0 300n 0.2 450n 0 ]
-tran 0.5n 450n 0 1n
+tran 0.5n 450n 0 2n
 let dif = v(outp) - v(outn)
 let vdv = v(inps) - v(inns)
 meas tran tu when dif=0 rise=1 from=150n
@@ -98,7 +107,7 @@ while code lt 32
   alter vt4b dc = $&vh*(1-b4)
   let lo = est - 0.006
   alter vdo dc = $&lo
-  tran 0.5n 450n 0 1n
+  tran 0.5n 450n 0 2n
   let dif = v(outp) - v(outn)
   let vdv = v(inps) - v(inns)
   let gd = deriv(dif)/(0.012/150n)
