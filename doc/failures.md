@@ -258,10 +258,19 @@ extracted layout.
   3. With 2, Cr 60 fF and the output-side switches at W 0.42: -97 / -54 mV.
   4. With 2, 100 kohm from the replica's drain to vcm (to lower that node's impedance) and no
      0.5 pF: vbr still swings 0.30..0.67 V in track, CM -100..-129 mV at ss_cold, ff_hot and tt.
-- Fix: not found. It decides whether the comparator bench may leave the opamp out (it may not while
-  the CM is more than 10 mV off vcm), and it sets the followers' level at ss_cold (F27). An
-  amplifier-held replica needs a loop analysis (AC on the replica loop with Cr's refresh) before it
-  can be tried again.
+- Fix (fifth attempt, landed): a servo trims Cr's reference. Two 500 kohm resistors sense the
+  outputs' mean, a 0.2 uA error amplifier integrates its difference from vcm on 0.5 pF (with
+  200 kohm for a proportional part), and an nfet copy of the nbf diode sets the current of a
+  small pfet diode whose gate, vrr, is the reference that Cr takes in c1. The integrator's
+  capacitor is tied to nbf, so the trim starts at its nominal current when the bias comes up. Cr
+  went from 20 to 40 fF, which the servo now allows, to bring the outputs up faster after a wake,
+  and WAKE went from 8 to 11 cycles (wake 2.926 us). A deck of the opamp, network and preamp
+  from pd's release shows the output CM within 3 mV of its final value 1.2 us after it at every
+  corner, and -2..0 mV off vcm when settled. adc prints the output CM at the first search
+  trial as -9.6 mV at ss_cold and +4.8 mV at ff_hot, against -66 and +105 mV before (signoff
+  sim, 2026-12-24).
+- With the servo, ota_offset at ff_hot over 20 seeds gives at most 0.145 mV with the bench fed by
+  the bias block (0.547 mV without the servo), and ota_loop's CM phase margin is 93.6 deg at ff_hot.
 
 ## F23: a comparator bench at 4.4 minutes a run (cmp_trim)
 
@@ -327,7 +336,14 @@ extracted layout.
   the nulling gates near 0.07 V and their sinks leave saturation. The auto-zero loop then has too
   little gain and range to null 8 mV. The second decision most likely shows a trimmed comparator
   offset above 1.5 mV at the output CM of conversion, which is not the CM it was trimmed at.
-- Fix: not done. It needs the output CM held at vcm (F22). The row stays listed as a miss.
+- Tried after the first run (doc/attempts/track_flip.md):
+  2. The output CM held at vcm by the servo (F22): the CM at the first search trial is -9.6 mV at
+     ss_cold, but track_flip prints the same: -1612 mV and r0 = -156 mV shifted down, -63 mV and
+     r0 = -1.19 mV shifted up, one decision wrong.
+  3. The followers' level raised about 40 mV (W 40, 2.5 uA sinks): no change, so the sinks'
+     headroom is not the cause either. Not kept.
+- Fix: not found. At ss_cold both cases sit about 110 mV below their tt values after az and rst
+  open, which points at the auto-zero's opening, not at the loop's range. The row stays a miss.
 
 ## F28: overstress at ff_hot, 2.58 V (stress)
 
@@ -342,9 +358,16 @@ extracted layout.
   - boosters: their internal nodes dip to -0.2 V at turn-on (up to 2.20 V);
   - ordinary edges of logic and phase lines pass a rail by up to 0.1 V for tens of ps (367
     devices), so the logic fails a 1.98 V bar on its own.
-- Fix: not done. The bias and clkgen items have plain fixes (a capacitor on su, mirror gates held at
-  vdda until the pair conducts, the toggling input next to the rail in each stack); the edge
-  overshoot needs softer edges. Listed as a miss.
+- Fix, bias part: the start-up pull-up's long device now sits at vdda behind a short pd switch, so
+  su stays at 0 V; two matched 0.5 uA bleeds keep the vcm buffer's mirror diodes conducting while
+  vcm rises, and 0.45 pF on its tail slows the turn-on; each current pin has 0.5 pF; the NAND's
+  stack node is clamped; pd and pd_b reach bias through ~19 kohm. Bias's worst went from 2.58 to
+  2.035 V, and no bias device is above 2.05 V (stress at ff_hot, signoff sim, 2026-12-24). A first
+  try put 50 fF from ok1 to vss, which held ok1 low on a slow ramp and let bias_ok rise at a vdda
+  of 1.0 V; the capacitor now goes to vdda (bias_ok at 1.563 V at ss_cold).
+- The whole row still misses: 2.47 V in clkgen, 674 devices above 1.98 V. The drawn network's
+  boosters reach 2.18 V at turn-on, where bb dips 0.19 V for about 0.3 ns (the network's deck
+  through scripts/stress.py at ff_hot).
 
 ## F29: the drawn network, and its boosters under the drawn load (layout/cdn.tcl, cdn)
 
@@ -371,10 +394,23 @@ extracted layout.
   estimated loads (5 fF) were too small. A second, smaller error: c2r's boosted gate kicks C2's
   floating bottom 0.15 V (schematic) to 0.24 V (extracted) at turn-off, which cancels only while
   the two sides match.
-- Fix: not done; the boosters need a redesign. Scratch copies of the extracted netlist with every
-  boost capacitor at 7.07 um and the booster's pfet at L 0.5 um gave 0.66 / 2.3 / 0.43 %, and 0.149 %
-  at tt with no wiring at all. The bare-diffusion twin of xbrp's input junction on C1's bottom
-  extracts no capacitance in Magic; a real twin needs a device in the schematic.
+- Fix: the booster's start-up pfet (mpx) now has its source on vdda and its gate on the phase, so
+  it is off as soon as the phase rises and nothing fights the nfet that starts it. Each Cb is
+  sized against its extracted load (lifts of 0.70..0.87 vdda). Four more faults were met on the way:
+  - C2's reset was too slow at ss_cold (0.39 V left on its bottom, 1.13 %), because the booster
+    took Cb's charge from C2's own bottom. The c2r boosters are now lifted from vcm.
+  - C2 kept 19..20 mV after c2r with its top floating, 1.6 mV apart between the sides. C2's top now
+    goes to vcm in c2r too, so C2 starts every division empty.
+  - With the riser gone, C1's bottom carried 17 fF more than C2's. The old trim plates gave way to
+    one 6 x 6 um plate on C1p.
+  - The C2 top tracks coupled 8.4 fF into sump and 4.4 fF into sumn (a flip offset of -3.8 mV). A
+    vss shield brings them to 4.01 and 4.08 fF.
+  The estimated wire loads are gone from the schematic; LVS matches (140 devices, 30 ports), and
+  the division ratio error on the extracted network is 0.031 / 0.031 / 0.095 % at tt / ss_cold /
+  ff_hot (`signoff run signoff/cdn.toml`, 2026-12-24).
+- Still open: in the whole converter on the extracted network, step_settle's first division is
+  0.25 % short at tt and 0.29 % at ss_cold, against 0.03 % for the network alone. The cause is not
+  found (listed as `cdn-in-converter`).
 
 ## F30: the latch kept its last decision (latch)
 
@@ -411,3 +447,19 @@ extracted layout.
   codes 255 and 102); the script skips the first unnumbered line. A test of the script fails
   without that guard.
 
+## F33: a co-simulation library from another tree (adc, stress)
+
+- Seen: ngspice stopped with "mismatched XSPICE/co-simulator output counts: 20/19" in a work tree
+  whose build/cosim was copied from another tree.
+- Cause: the library had been built from an older controller, and make saw nothing newer.
+- Fix: `rm -rf build/cosim; make cosim`. CI builds it from a clean clone.
+
+## F34: benches fed by the bias block (ota_loop, trim_sweep, ota_offset; D9)
+
+- Seen: with vcm from the bias block's buffer, ota_loop's DC ties from the outputs to vcm carried
+  the held CMFB's current into the buffer, so vcm sat at 0.836 V. trim_sweep took 36 s. ota_offset
+  at ff_hot gave 0.547 mV for seed 3 before the servo (F22), with the output CM 119 mV above vcm.
+- Fix: ota_loop ties its outputs to a DC copy of vcm (vcm then reads 0.8006 V); trim_sweep's step
+  limit went from 1 to 2 ns with the same figures at tt (19..24 s); ota_offset with the servo
+  gives at most 0.145 mV at ff_hot (signoff sim, 20 seeds, 2026-12-24). ota_offset now takes
+  30..32 s a run, over its 20 s budget, because the bias block adds 480 equations.

@@ -94,7 +94,7 @@ held state and made the comparator keep its last decision against 5 mV of the ot
 | az | trk, opening at clk's fall in the last track cycle (smp high): the opamp's auto-zero |
 | rst | trk, opening a gap after az, still before the rising edge that ends track: the sampling instant |
 | trkp | trk, opening a gap after the rising edge: input switches, C1 to the reference |
-| c2r | in conversion (and with smp) from H's start + gap to + 2 gaps, never with as or ax: C2's bottom to vcm, its top floating |
+| c2r | in conversion (and with smp) from H's start + gap to + 2 gaps, never with as or ax: C2's bottom and top to vcm, so C2 starts each division empty |
 | tc1 | trk, and top: C1's top to vcm |
 | top | in conversion from H's start + 3 gaps to clk's fall: C2's top to vcm |
 | sh | in conversion from H's start + 4 gaps to clk's fall + gap: C1 and C2 bottoms joined |
@@ -102,7 +102,7 @@ held state and made the comparator keep its last decision against 5 mV of the ot
 | sgn | latch q captured at clk's fall + about 5 ns, held for the cycle |
 | as / ax | trk (as: C2 empty), and in conversion from clk's fall + 5 ns to clk's rise - gap, by sgn |
 | hold | conv, closing a gap after trkp opens |
-| c1 / c2 | SC CMFB phases: c1 in H, c2 in L, non-overlapping, running whenever not in power-down |
+| c1 / c2 | SC CMFB phases: c1 in H (Cr to vcm and to the servo's vrr), c2 in L (Cr across the outputs and ctrl), non-overlapping, running whenever not in power-down |
 | calp | cal or trk: the preamp's inputs rest on vcm, and its boosters recharge, in every track phase |
 
 The controller sets trk, conv, cal, smp and t at the rising edge; conversion: cycle 0 trk and smp,
@@ -120,7 +120,7 @@ read at the rising edge after clkgen captured it.
 | state | lines | leaves when |
 |---|---|---|
 | POWER_DOWN | trk = conv = cal = 0 | pd falls (synchronised) |
-| WAKE | trk = 1: the network tracks and the CMFB is clocked | rdy is high and at least N_WAKE = 8 cycles have passed |
+| WAKE | trk = 1: the network tracks and the CMFB is clocked | rdy is high and at least N_WAKE = 11 cycles have passed |
 | CALIBRATE | trk = cal = 1: one settling cycle, then a 5-bit search, MSB first, one trial a cycle; sgn = 1 means the code must rise | the search ends |
 | CONVERT | ten cycles a conversion: cycle 0 trk = smp = 1 (sampling at its end), cycles 1..9 conv = 1 | pd |
 
@@ -141,10 +141,10 @@ row's unit. A deck has no `.lib`, no seed and no `.temp`. You run one with
 | adc_pd | the same, with +200 mV in; pd raised at 4.35 us (inside a conversion) and released at 6.35 us | current_ua from vdda, vrefp and vrefn in the second microsecond of power-down; the first code and the first code after the re-wake (pd_mid_error_lsb) |
 | track_flip | the same; an 8 mV shift of one opamp load (ngspice `alter` of delvto) sets the track-state output, and the first conversion samples +-1 mV of the other sign | wrong_decisions, and the track output, r0 and the preamp's output at the strobe of each run |
 | step_settle | the analog top with the controller's lines played by the bench (trim code 16; cal high 200 ns in track) | settle_ns, the worst of the flip, division 1 and the first accumulation of each sign, each to LSB/4; the signed steps; the division ratio |
-| ota_offset | opamp, network and preamp; 0.6 us of track with the auto-zero closed, then two conversions of zero (inputs at vcm, real references), one with all eight accumulations straight and one with all crossed, 0.5 us of track between them | offset_mv: the mean of the two final residues over nine, in which the reference's part cancels and the offset's does not; reference_mv; the summing nodes' own difference; the track-state output and its CM |
-| ota_loop | opamp, network in accumulation and preamp, AC on the track state's operating point (1 TH inductors break the loops at DC and give charge-held nodes their level) | pm_deg and ugf_mhz from Middlebrook's double injection, cm_pm_deg from a CM current injection, dc_gain_db |
-| ota_headroom | opamp, network and preamp through a conversion of +0.99 V with the phases from bench sources | margin_mv, the least Vds - Vdsat of the telescopic stage and the nulling pair at the end of every half-cycle, with the device and time; margin_slew_mv with slewing included |
-| trim_sweep | preamp and latch; each code is a short transient that starts in cal and ramps the input up and down | range_mv, step_mv, the untrimmed trip, the gain and the output CM at the trip |
+| ota_offset | opamp, network, preamp and the bias block; 0.6 us of track with the auto-zero closed, then two conversions of zero (inputs at vcm, real references), one with all eight accumulations straight and one with all crossed, 0.5 us of track between them | offset_mv: the mean of the two final residues over nine, in which the reference's part cancels and the offset's does not; reference_mv; the summing nodes' own difference; the track-state output and its CM |
+| ota_loop | opamp, network in accumulation, preamp and the bias block, AC on the track state's operating point (1 TH inductors break the loops at DC and give charge-held nodes their level) | pm_deg and ugf_mhz from Middlebrook's double injection, cm_pm_deg from a CM current injection, dc_gain_db |
+| ota_headroom | opamp, network, preamp and the bias block through a conversion of +0.99 V with the phases from bench sources | margin_mv, the least Vds - Vdsat of the telescopic stage and the nulling pair at the end of every half-cycle, with the device and time; margin_slew_mv with slewing included |
+| trim_sweep | preamp, latch and the bias block; each code is a short transient that starts in cal and ramps the input up and down | range_mv, step_mv, the untrimmed trip, the gain and the output CM at the trip |
 | bias_start | bias with the real receivers and the network; pd release and a slow vdda ramp | start_us, vcm and vsum under the network's charge, the level of vdda at which bias_ok rises, the power-down currents |
 | switch_ron | each switch class as in the network, with its own booster, carrying 10 uA from a node held at a set level | ron_CLASS_max_ohm for each class |
 | cmp_trim | bias, preamp, latch, clkgen and the controller's search | offset_trimmed_mv and offset_untrimmed_mv |
@@ -158,6 +158,12 @@ Notes that a reader of a deck would not expect:
   that plays the controller holds cal high for 200 ns in track first (failure F19).
 - trim_sweep takes the trip as the mean of the rising and the falling ramp's crossings, so the
   preamp's lag cancels.
+- The opamp's output CM is held by two loops. The switched-capacitor CMFB (Cs, Cr, ctrl) is the fast
+  one; a servo senses the outputs' mean through 2 x 500 kohm, integrates its difference from vcm,
+  and moves vrr, the reference that Cr takes in c1, so the CM settles on vcm whatever charge the
+  CMFB's own switches leave. It settles within about 1.2 us of pd's release, which is why WAKE
+  lasts 11 cycles. A bench that starts from an operating point, not from power-down, gives the
+  servo's node an initial level with `.ic v(xota.vint)`, as it gives one to ctrl.
 - ota_loop holds the CMFB in c2, where Cr joins Cs: the larger sensing ratio, the averaged loop's
   equivalent. Below about 100 kHz, leakage and not the refresh holds ctrl in that AC view.
 - switch_ron is run at ss_cold and at ff_hot with vdda at 1.62 V (`make switch_ron`).
