@@ -123,7 +123,10 @@ ron inns inn 2k
 set num_threads=1
 save v(vdt) v(vdu) v(cnt) v(cal) v(code) v(ocm) v(vcm)
 echo "cmp_trim: wake, trim search, 7 decisions at the trimmed code, 9 at code 16"
-tran 5n 3.65u
+* Stop once the sixteenth decision is counted: the wake's length is the controller's and bias_ok's
+stop when v(cnt) > 15.9
+tran 5n 8u
+echo "cmp_trim: stopped at the last decision"
 meas tran tcal when v(cal)=0.81 fall=1
 meas tran tdone when v(cnt)=15.5 rise=1
 let tc = tcal + 50n

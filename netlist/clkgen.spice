@@ -29,13 +29,15 @@ xdt2 trd1 trd2 vdda vss clkgen_gap
 
 * ---- track lines -----------------------------------------------------------------------------------
 * az = trk and not (smp and clk low): the auto-zero opens at the fall in the last track cycle
-xaz0 ck smn smck vdda vss clkgen_nor2
+xaz0 smn ck smck vdda vss clkgen_nor2
 xaz1 tri pdb azn vdda vss clkgen_nand2
 xaz2 azn smck azi vdda vss clkgen_nor2
 xazd azi az az_b vdda vss clkgen_drv
-* rst = trk and trk_d1 and not (smp and ck_d1 low): the sampling instant, a gap after az opens
-xrs0 ckd1 smn smck1 vdda vss clkgen_nor2
-xrs1 tri trd1 pdb rstn vdda vss clkgen_nand3
+* rst = trk and trk_d1 and not (az open and ck_d1 low): the sampling instant, a gap after az opens
+* Take az's own state in place of smp: smp and a low ck_d1 also meet for one gap after the rising
+* edge that raises smp, which pulsed rst open at the start of the sampling cycle.
+xrs0 azi ckd1 smck1 vdda vss clkgen_nor2
+xrs1 trd1 tri pdb rstn vdda vss clkgen_nand3
 xrs2 rstn smck1 rsti vdda vss clkgen_nor2
 xrsd rsti rst rst_b vdda vss clkgen_drv
 * trkp = trk_d1 and not pd
@@ -44,7 +46,7 @@ xtp2 trpn trpi vdda vss clkgen_inv
 xtpd trpi trkp trkp_b vdda vss clkgen_drv
 * hold = conv and not trk_d2 (and not pd): closes two gaps after trk falls, opens with conv
 xho0 trd2 trd2n vdda vss clkgen_inv
-xho1 cvi trd2n pdb hon vdda vss clkgen_nand3
+xho1 trd2n cvi pdb hon vdda vss clkgen_nand3
 xho2 hon hoi vdda vss clkgen_inv
 xhod hoi hold hold_b vdda vss clkgen_drv
 
@@ -53,26 +55,26 @@ xhod hoi hold hold_b vdda vss clkgen_drv
 * smp keeps cycle 1's window whole when conv arrives late; as and ax block any overlap
 xrc0 ckd2 ckd2n vdda vss clkgen_inv
 xrcs cvn smn cvs vdda vss clkgen_nand2
-xrc1 cvs ckd1 ckd2n rcn vdda vss clkgen_nand3
+xrc1 ckd1 ckd2n cvs rcn vdda vss clkgen_nand3
 xrca asi axi aan vdda vss clkgen_nor2
 xrcb aan aai vdda vss clkgen_inv
 xrc2 rcn aai rci vdda vss clkgen_nor2
 xrcd rci c2r c2r_b vdda vss clkgen_drv
 * top = conv and ck and ck_d3: from rise + 3g to the fall (a gap after c2r opens)
-xto1 cvi ck ckd3 topn vdda vss clkgen_nand3
+xto1 ckd3 ck cvi topn vdda vss clkgen_nand3
 xto2 topn topi vdda vss clkgen_inv
 xtod topi top top_b vdda vss clkgen_drv
 * tc1 = top or trkp
 xtc1 topn trpn tc1i vdda vss clkgen_nand2
 xtcd tc1i tc1 tc1_b vdda vss clkgen_drv
 * sh = conv and ck_d1 and ck_d4: from rise + 4g to fall + g
-xsh1 cvi ckd1 ckd4 shn vdda vss clkgen_nand3
+xsh1 ckd4 ckd1 cvi shn vdda vss clkgen_nand3
 xsh2 shn shi vdda vss clkgen_inv
 xshd shi sh sh_b vdda vss clkgen_drv
 
 * ---- comparator: strobe in clk low, sign captured at fall + 3g -------------------------------------
 * strobe = not ck and not pd (ck is already low in pd, so pd is added)
-xst1 ck pdi stn vdda vss clkgen_nor2
+xst1 pdi ck stn vdda vss clkgen_nor2
 xst2 stn sti vdda vss clkgen_inv
 xst3 sti strobe vdda vss clkgen_inv_x4
 * capture clock: rises at ck_d3's fall
@@ -87,16 +89,16 @@ xsg2 sgnn sgn vdda vss clkgen_inv
 xac0 ck ckd5 acnr vdda vss clkgen_nor2
 xac1 acnr cvi acn vdda vss clkgen_nand2
 * ax = acc and sgn
-xax1 acn sgnn axi vdda vss clkgen_nor2
+xax1 sgnn acn axi vdda vss clkgen_nor2
 xaxd axi ax ax_b vdda vss clkgen_drv
 * as = (acc and not sgn) or rst: C2 leaves the summing node as the reset opens (sampling instant)
-xas1 acn sgni asa vdda vss clkgen_nor2
-xas2 asa rsti asn vdda vss clkgen_nor2
+xas1 sgni acn asa vdda vss clkgen_nor2
+xas2 rsti asa asn vdda vss clkgen_nor2
 xas3 asn asi vdda vss clkgen_inv
 xasd asi as as_b vdda vss clkgen_drv
 
 * ---- SC CMFB phases: c1 = ck and ck_d1, c2 = not ck and not ck_d1 (not pd: ck is low) -----------
-xca1 ck ckd1 c1n vdda vss clkgen_nand2
+xca1 ckd1 ck c1n vdda vss clkgen_nand2
 xca2 c1n c1i vdda vss clkgen_inv
 xc1d c1i c1 c1_b vdda vss clkgen_drv
 xcb1 ck ckd1 c2o vdda vss clkgen_nor2
@@ -107,23 +109,18 @@ xc2d c2i c2 c2_b vdda vss clkgen_drv
 * ---- preamp lines: cal and the trim code, buffered, low in pd --------------------------------------
 * calp = cal or trk: the preamp rests on vcm in every track phase, so its boosters recharge
 xcl1 cal tri ctn vdda vss clkgen_nor2
-xcl2 ctn pdi cli vdda vss clkgen_nor2
+xcl2 pdi ctn cli vdda vss clkgen_nor2
 xcld cli calp calp_b vdda vss clkgen_drv
-xt0a t0 t0n vdda vss clkgen_inv
-xt0b t0n tp0 vdda vss clkgen_inv
-xt0c tp0 tp0_b vdda vss clkgen_inv
-xt1a t1 t1n vdda vss clkgen_inv
-xt1b t1n tp1 vdda vss clkgen_inv
-xt1c tp1 tp1_b vdda vss clkgen_inv
-xt2a t2 t2n vdda vss clkgen_inv
-xt2b t2n tp2 vdda vss clkgen_inv
-xt2c tp2 tp2_b vdda vss clkgen_inv
-xt3a t3 t3n vdda vss clkgen_inv
-xt3b t3n tp3 vdda vss clkgen_inv
-xt3c tp3 tp3_b vdda vss clkgen_inv
-xt4a t4 t4n vdda vss clkgen_inv
-xt4b t4n tp4 vdda vss clkgen_inv
-xt4c tp4 tp4_b vdda vss clkgen_inv
+xt0a t0 tp0_b vdda vss clkgen_inv
+xt0b tp0_b tp0 vdda vss clkgen_inv
+xt1a t1 tp1_b vdda vss clkgen_inv
+xt1b tp1_b tp1 vdda vss clkgen_inv
+xt2a t2 tp2_b vdda vss clkgen_inv
+xt2b tp2_b tp2 vdda vss clkgen_inv
+xt3a t3 tp3_b vdda vss clkgen_inv
+xt3b tp3_b tp3 vdda vss clkgen_inv
+xt4a t4 tp4_b vdda vss clkgen_inv
+xt4b tp4_b tp4 vdda vss clkgen_inv
 
 * ---- status and power-down lines ------------------------------------------------------------------
 xrd1 bias_ok rdn vdda vss clkgen_inv
@@ -134,6 +131,9 @@ xpa2 pd_a_b pd_a vdda vss clkgen_inv_x4
 
 * ---- the cells of clkgen -------------------------------------------------------------------------
 * Logic nfets at L = 0.15 um, pfets at 0.18 um and twice the nfets' width for about equal edges.
+* Stack order: in every NAND and NOR, an input that holds still, or whose device turns off first,
+* sits next to the rail, and the one that turns off last next to the output. A node between two
+* off devices otherwise floats at a rail and is kicked up to 0.5 V past it when a gate swings.
 * A pfet_01v8 at 0.15 um leaks 57 nA per um at ff, 85 C, 1.98 V; at 0.18 um 1.4 nA per um (scratch op
 * run, 2026-12-24): at 0.15 um this block alone drew 2.9 uA in power-down at ff_hot (failure F20).
 
@@ -160,20 +160,18 @@ xn3 y_b a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xp3 y_b a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends clkgen_drv
 
-* one gap: four inverters at L = 1 um (slow on purpose) then one at 0.15 um to restore the edge
+* one gap: a poly resistor into a MIM capacitor, then two inverters to restore the edge
+* The RC sets the gap (2.0 / 3.3 / 1.5 ns at tt / ss_cold / ff_hot), with two switching
+* inverters in place of a long-L chain whose slow outputs the fast inputs kicked 0.3 V past the rails.
 .subckt clkgen_gap a y vdda vss
-xn1 a1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp1 a1 a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn2 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp2 a2 a1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn3 a3 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp3 a3 a2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn4 a4 a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp4 a4 a3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn5 y4 a4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp5 y4 a4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn6 y y4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp6 y y4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 42 kohm: the driving inverter's drop stays under 0.1 V
+xr a d vss sky130_fd_pr__res_high_po w=0.35 l=42
+* 50 fF, bottom plate on vss
+xc d vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xn1 d1 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp1 d1 d vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn2 y d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 y d1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends clkgen_gap
 
 * nand2: series nfets twice as wide
