@@ -16,6 +16,7 @@ xtr2 trn tri vdda vss clkgen_inv
 xcv1 conv cvn vdda vss clkgen_inv
 xcv2 cvn cvi vdda vss clkgen_inv
 xsm1 smp smn vdda vss clkgen_inv
+xsm2 smn smb vdda vss clkgen_inv
 
 * ---- delay taps of the gated clock: one gap each ------------------------------------------------
 xdc1 ck ckd1 vdda vss clkgen_gap
@@ -29,7 +30,7 @@ xdt2 trd1 trd2 vdda vss clkgen_gap
 
 * ---- track lines -----------------------------------------------------------------------------------
 * az = trk and not (smp and clk low): the auto-zero opens at the fall in the last track cycle
-xaz0 smn ck smck vdda vss clkgen_nor2
+xaz0 smb ckn ck smck vdda vss clkgen_andtg
 xaz1 tri pdb azn vdda vss clkgen_nand2
 xaz2 azn smck azi vdda vss clkgen_nor2
 xazd azi az az_b vdda vss clkgen_drv
@@ -58,7 +59,8 @@ xrcs cvn smn cvs vdda vss clkgen_nand2
 xrc1 ckd1 ckd2n cvs rcn vdda vss clkgen_nand3
 xrca asi axi aan vdda vss clkgen_nor2
 xrcb aan aai vdda vss clkgen_inv
-xrc2 rcn aai rci vdda vss clkgen_nor2
+xrc2 rcn rcb vdda vss clkgen_inv
+xrc3 rcb aan aai rci vdda vss clkgen_andtg
 xrcd rci c2r c2r_b vdda vss clkgen_drv
 * top = conv and ck and ck_d3: from rise + 3g to the fall (a gap after c2r opens)
 xto1 ckd3 ck cvi topn vdda vss clkgen_nand3
@@ -87,12 +89,12 @@ xsg2 sgnn sgn vdda vss clkgen_inv
 
 * ---- accumulation: acc = conv and not ck and not ck_d5: from fall + 5g to the rise -----------------
 xac0 ck ckd5 acnr vdda vss clkgen_nor2
-xac1 acnr cvi acn vdda vss clkgen_nand2
+xac1 acnr cvi cvn acc vdda vss clkgen_andtg
 * ax = acc and sgn
-xax1 sgnn acn axi vdda vss clkgen_nor2
+xax1 acc sgni sgnn axi vdda vss clkgen_andtg
 xaxd axi ax ax_b vdda vss clkgen_drv
 * as = (acc and not sgn) or rst: C2 leaves the summing node as the reset opens (sampling instant)
-xas1 sgni acn asa vdda vss clkgen_nor2
+xas1 acc sgnn sgni asa vdda vss clkgen_andtg
 xas2 rsti asa asn vdda vss clkgen_nor2
 xas3 asn asi vdda vss clkgen_inv
 xasd asi as as_b vdda vss clkgen_drv
@@ -199,6 +201,14 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 xpa m a vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xpb y b m vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends clkgen_nor2
+
+* and-gate for inputs that switch apart: y = a while s is high, else pulled to vss. A series stack
+* here left its inner node floating at a rail in one of the two orders, kicked 0.24 V past it.
+.subckt clkgen_andtg a s s_b y vdda vss
+xn a s y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp a s_b y vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd y s_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends clkgen_andtg
 
 * transmission gate, 0.42/0.84 um, for the flip-flop
 .subckt clkgen_tg a y en en_b vdda vss
