@@ -133,11 +133,11 @@ xpa2 pd_a_b pd_a vdda vss clkgen_inv_x4
 
 * ---- the cells of clkgen -------------------------------------------------------------------------
 * Logic nfets at L = 0.15 um, pfets at 0.18 um and twice the nfets' width for about equal edges.
+* A pfet_01v8 at 0.15 um leaks 57 nA per um at ff, 85 C, 1.98 V; at 0.18 um 1.4 nA per um (scratch op
+* run, 2026-12-24): at 0.15 um this block alone drew 2.9 uA in power-down at ff_hot (failure F20).
 * Stack order: in every NAND and NOR, an input that holds still, or whose device turns off first,
 * sits next to the rail, and the one that turns off last next to the output. A node between two
 * off devices otherwise floats at a rail and is kicked up to 0.5 V past it when a gate swings.
-* A pfet_01v8 at 0.15 um leaks 57 nA per um at ff, 85 C, 1.98 V; at 0.18 um 1.4 nA per um (scratch op
-* run, 2026-12-24): at 0.15 um this block alone drew 2.9 uA in power-down at ff_hot (failure F20).
 
 * inverter, 0.42/0.84 um: drives one or two gate inputs
 .subckt clkgen_inv a y vdda vss
