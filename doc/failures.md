@@ -463,3 +463,21 @@ extracted layout.
   limit went from 1 to 2 ns with the same figures at tt (19..24 s); ota_offset with the servo
   gives at most 0.145 mV at ff_hot (signoff sim, 20 seeds, 2026-12-24). ota_offset now takes
   30..32 s a run, over its 20 s budget, because the bias block adds 480 equations.
+
+## F35: clkgen's gap chains, stacks and a glitch on rst (clkgen, cmp_trim, stress)
+
+- Seen: the L = 1 um delay inverters of the gap chains overshot a rail by up to 0.39 V at every
+  edge, and inner nodes of NAND3 and NOR stacks sat 0.24..0.5 V past a rail (2.47 V in stress at
+  ff_hot). A deck of clkgen alone showed rst opening for about one gap at the start of every
+  sampling cycle, because smp and a low delayed clock overlapped for a gap. cmp_trim took 265 s a
+  run alone at tt.
+- Cause: fast inputs kicked the slow outputs through their gate-drain capacitance; an inner stack
+  node floated at a rail whenever a neighbour's gate swung; rst was decoded before az had opened.
+- Fix: each gap is a res_high_po of about 42 kohm into a 5 x 5 um MIM capacitor and two small
+  inverters (gaps of 2.0 / 3.2 / 1.5 ns at tt / ss_cold / ff_hot, 12 MOS down to 4 a gap); every
+  stack is ordered so that no inner node floats at a rail, and gates whose two inputs switch on
+  their own are an and-gate of a transmission gate and a pull-down; rst waits for az to open.
+  clkgen's worst in stress went from 2.47 to 2.19 V, none above 2.2 V; cmp_trim took 156..212 s
+  alone at tt with the same trim code and figures (signoff sim and direct ngspice runs,
+  2026-12-24). ngspice sets trtol to 1 whenever XSPICE devices are present, which is why F23's
+  trtol 40 changed nothing; `set xtrtol=7` ran in 77 s but gave a wrong trim code (20 for 13).
