@@ -55,7 +55,7 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
      - division error compounds x119
      - serious
      - bottom-plate division, a small share switch, equal junctions on C1's and C2's bottoms (F1)
-     - step_settle's division ratio (0.4997 at every corner); on the extracted network: open (S3)
+     - step_settle's division ratio; signoff/cdn.toml's division_ratio row on the extracted network (S3)
    * - R9
      - no CI time budget
      - serious
@@ -74,8 +74,8 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
    * - S3
      - no bench on the extracted network (5 fF more on one bottom node is 0.6 LSB of DNL)
      - serious
-     - open: the network is drawn (layout/cdn.tcl), DRC clean in Magic and KLayout, C1's and C2's bottom nodes within 0.3 fF of each other; on the extracted netlist four vcm-lifted boosters do not start (F29), so the whole circuit still simulates the schematic
-     - signoff/cdn.toml's division_ratio row: 18..98 % on the extracted network (CI's run on a clean clone, 2026-12-24, commit 55aec69)
+     - the network is drawn (layout/cdn.tcl), DRC and LVS clean; its boosters start under the drawn load (F29); signoff/gaydiv.toml carries cdn's layout key, so every bench with the network simulates its extracted netlist; a planted slip (the trim plate one column over) is caught
+     - signoff/cdn.toml's division_ratio row on the extracted network (0.031 / 0.031 / 0.095 % at tt / ss_cold / ff_hot, signoff run, 2026-12-24) and its fault cdn_trim_column; open in the whole converter, where step_settle's first division is 0.25..0.29 % short (F29)
    * - D1
      - opamp offset integrated by C2: |DNL| 1.06 LSB at 2.1 mV
      - serious
@@ -84,7 +84,7 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
    * - D2
      - undefined track state: trimmed offset up to 209 mV (F18)
      - serious
-     - the output short is gone; the auto-zero loop and the CMFB hold the outputs in track; open while the CM is off vcm (F22) and offset_trimmed is not met
+     - the output short is gone; the auto-zero loop and the CMFB hold the outputs in track, and a servo holds their mean on vcm (F22)
      - offset_trimmed, 20 seeds at every corner
    * - D3
      - vcm's divider draws 40 uA from the reference, in power-down too
@@ -119,8 +119,8 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
    * - D9
      - benches not loaded by their next stage
      - minor
-     - bias_start has the real receivers and the network; ota_loop and trim_sweep still take vcm from a source (open)
-     - bias_start; ota_loop, trim_sweep
+     - bias_start has the real receivers and the network; ota_loop, trim_sweep, ota_offset and ota_headroom take vcm, vsum and the bias currents from the bias block (F34)
+     - bias_start, ota_loop, trim_sweep, ota_offset, ota_headroom
    * - D10
      - phase lines decoded, not registered
      - minor
