@@ -37,9 +37,11 @@ adc: cosim
 
 # Each switch class's on-resistance over its node range (design review R2): the project's own
 # figures, not a locked row, at the slow-cold corner and at the fast-hot corner with a 1.62 V supply.
+# It runs on the schematic, because it instantiates the network's booster subcircuit, which the
+# extracted network does not keep.
 switch_ron:
-	signoff sim signoff/gaydiv.toml switch_ron --corner ss_cold
-	signoff sim signoff/gaydiv.toml switch_ron --corner ff_hot --at vdd=1.62
+	signoff sim signoff/gaydiv.toml switch_ron --corner ss_cold --schematic
+	signoff sim signoff/gaydiv.toml switch_ron --corner ff_hot --at vdd=1.62 --schematic
 
 # The stress figure's script, on small inputs of its own (tests/cases/stress).
 script-tests:
