@@ -10,6 +10,10 @@ extremes. Each block's shortest bench was run once at each crossing, outside CI,
 The runs are from 2026-12-24, at the commit that adds this file. clkgen has no bench of its own, so
 step_settle, which runs it with the network, stands for it.
 
+These runs predate the opamp's CM servo, the bias block's overstress fixes, clkgen's RC gaps and
+the redrawn network (failures F22, F28, F29, F35). They have not been run again since, so the
+table below is of the earlier design (listed as `crossings` in signoff/pending).
+
 | crossing | process | vdda | temperature | res, cap |
 |---|---|---|---|---|
 | ss_hot_low | ss | 1.62 V | 85 C | high |
