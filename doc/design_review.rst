@@ -80,7 +80,7 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
      - opamp offset integrated by C2: |DNL| 1.06 LSB at 2.1 mV
      - serious
      - the opamp is auto-zeroed in track through nfet followers and a small pfet nulling pair
-     - ota_offset (project row): at most 0.084 mV at ss_cold and 0.176 mV at ff_hot over 20 seeds (signoff sim, 2026-12-24)
+     - ota_offset (project row): at most 0.135 mV at ss_cold and 0.189 mV at ff_hot over 20 seeds, on the extracted network (CI's run, 0af9957)
    * - D2
      - undefined track state: trimmed offset up to 209 mV (F18)
      - serious
@@ -100,7 +100,7 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
      - cmp_trim takes the preamp's zero crossing, not the latch's trip
      - serious
      - cmp_trim bisects the input on the latch's own decisions at the trimmed code, with ota and cdn held in track
-     - offset_trimmed: seeds 1..10: met at tt (1.31 mV) and ss_cold (1.06 mV), missed at ff_hot (2.94 mV)
+     - offset_trimmed, 20 seeds: met at tt (1.19 mV) and ss_cold (1.06 mV), missed at ff_hot (3 of 20 above 2 mV, worst 2.69 mV; CI's run, 0af9957)
    * - D6
      - the preamp's input boosters are never refreshed
      - serious
@@ -145,7 +145,7 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
      - "largest voltage across any terminals" fails every boosted switch
      - serious
      - the stress figure is the largest of abs(Vgs), abs(Vgd), abs(Vds) a MOS
-     - stress, with its script's tests (make script-tests): 2.58 V at ff_hot, missed (CI's run, 55aec69)
+     - stress, with its script's tests (make script-tests): 2.19 V at ff_hot, missed after three attempts (doc/attempts/stress.md; CI's run, 0af9957)
    * - A3
      - the MSB decision does not fit cycle 1
      - serious
@@ -159,5 +159,5 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
    * - A5
      - CI time over 30 minutes on 8 cores
      - serious
-     - open: cmp_trim is two thirds of CI; the opamp cannot be left out of it while the output CM is off vcm (F22)
-     - doc/ci-time.md: 61 minutes, 381 CPU-minutes (CI's run, 55aec69)
+     - open: clkgen's RC gaps cut cmp_trim to 3.6 minutes a run (F35), still above half of CI; the output CM now sits within 8 mV of vcm (F22), so a bench without the opamp is the next step
+     - doc/ci-time.md: 57 minutes, 369 CPU-minutes (CI's run, 0af9957)
