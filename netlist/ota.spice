@@ -96,7 +96,7 @@ xccb zb outp sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 * ~25 MHz with 92..99 deg
 xcsp ctrl outp sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 xcsn ctrl outn sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-* Cr 40 fF a side: each cycle removes ~40% of a CM error, so the outputs reach vcm within ~0.6 us
+* Cr 40 fF a side: each cycle removes ~40% of a CM error, so the outputs reach vcm within ~1 us
 * of a wake; the servo below removes the charge that its switches leave
 xcrp rbp rap sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
 xcrn rbn ran sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
@@ -129,7 +129,7 @@ xrop outp ocm vss sky130_fd_pr__res_high_po w=0.35 l=538
 xron outn ocm vss sky130_fd_pr__res_high_po w=0.35 l=538
 * 100 fF: ocm's ripple filtered at ~3 MHz
 xcocm ocm vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-* error amplifier: nfet pair W/L 4/2 (offset ~1 mV sigma), 0.2 uA tail (0.8/1 of the nbf diode)
+* error amplifier: nfet pair W/L 4/2 (offset ~2 mV sigma), 0.2 uA tail (0.8/1 of the nbf diode)
 xmst st nbf vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
 xmsa dsa vcm st vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsb vint ocm st vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -481,3 +481,12 @@ extracted layout.
   alone at tt with the same trim code and figures (signoff sim and direct ngspice runs,
   2026-12-24). ngspice sets trtol to 1 whenever XSPICE devices are present, which is why F23's
   trtol 40 changed nothing; `set xtrtol=7` ran in 77 s but gave a wrong trim code (20 for 13).
+
+## F36: switch_ron on the extracted network (Makefile)
+
+- Seen: the first CI run with cdn's layout key (a clean clone of 6e18b93, 2026-12-25) stopped in
+  `make switch_ron` with "unknown subckt: ... cdn_boost", so `make test` exited 2.
+- Cause: switch_ron instantiates the network's booster subcircuit on its own, and the extracted
+  network is flat, so it keeps no such subcircuit.
+- Fix: switch_ron runs with `--schematic` (it measures the switch classes, not the drawing). The
+  next CI run on a clean clone (0af9957) passed, with every other figure unchanged.

@@ -161,8 +161,8 @@ Notes that a reader of a deck would not expect:
 - The opamp's output CM is held by two loops. The switched-capacitor CMFB (Cs, Cr, ctrl) is the fast
   one; a servo senses the outputs' mean through 2 x 500 kohm, integrates its difference from vcm,
   and moves vrr, the reference that Cr takes in c1, so the CM settles on vcm whatever charge the
-  CMFB's own switches leave. It settles within about 1.2 us of pd's release, which is why WAKE
-  lasts 11 cycles. A bench that starts from an operating point, not from power-down, gives the
+  CMFB's own switches leave. It settles within about 1.2 us of pd's release (failure F22 gives
+  the run), which is why WAKE lasts 11 cycles. A bench that starts from an operating point, not from power-down, gives the
   servo's node an initial level with `.ic v(xota.vint)`, as it gives one to ctrl.
 - ota_loop holds the CMFB in c2, where Cr joins Cs: the larger sensing ratio, the averaged loop's
   equivalent. Below about 100 kHz, leakage and not the refresh holds ctrl in that AC view.
