@@ -82,26 +82,35 @@ save v(xdut.c1bp) v(xdut.c1tp) v(xdut.c1bn) v(xdut.c1tn) v(xdut.c2bp) v(xdut.c2t
 tran 0.05n 470n 0 0.05n
 echo "cdn_ratio: transient done"
 
-* Take C1's differential voltage at the end of track and C2's after each division, with the
-* share switch open and before the accumulation empties C2
+* Take C1's differential voltage at the end of track and again once its reference switches have
+* opened and its top is held again, just before the first share; and C2's at the end of each
+* division, as its top opens: the charge it carries into the accumulation is set then
 let c1d = v(xdut.c1bp) - v(xdut.c1tp) - v(xdut.c1bn) + v(xdut.c1tn)
 let c2d = v(xdut.c2bp) - v(xdut.c2tp) - v(xdut.c2bn) + v(xdut.c2tn)
-meas tran sampled find c1d at=199n
-meas tran div1 find c2d at=258n
-meas tran div2 find c2d at=358n
-meas tran div3 find c2d at=458n
+meas tran tracked find c1d at=199n
+meas tran sampled find c1d at=207.5n
+meas tran div1 find c2d at=249.5n
+meas tran div2 find c2d at=349.5n
+meas tran div3 find c2d at=449.5n
 
-* Judge the ratios of successive divisions; the first against the sample is printed for the record
-let first_ratio = div1 / sampled
+* Judge each division against what it divides: the first against the charge C1 holds, the others
+* against the division before. The reference switches' charge as they open scales every division
+* alike, a gain of the reference, and is printed apart.
+let reference_gain_pct = (sampled / tracked - 1) * 100
+let ratio_1 = div1 / sampled
 let ratio_2 = div2 / div1
 let ratio_3 = div3 / div2
+let error_1 = abs(ratio_1 / 0.5 - 1) * 100
 let error_2 = abs(ratio_2 / 0.5 - 1) * 100
 let error_3 = abs(ratio_3 / 0.5 - 1) * 100
-let ratio_error_pct = error_2
+let ratio_error_pct = error_1
+if error_2 > ratio_error_pct
+  let ratio_error_pct = error_2
+end
 if error_3 > ratio_error_pct
   let ratio_error_pct = error_3
 end
-print sampled div1 div2 div3 first_ratio ratio_2 ratio_3
-print error_2 error_3 ratio_error_pct
+print tracked sampled reference_gain_pct div1 div2 div3 ratio_1 ratio_2 ratio_3
+print error_1 error_2 error_3 ratio_error_pct
 .endc
 .end

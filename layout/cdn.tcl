@@ -143,9 +143,9 @@ proc booster {row x y0 name ref g on on_b} {
 set columns {
     {{binp vinp gin_p trk trk_b 8.5} {brp vcm grs_p c2r c2r_b 7.4}}
     {{bhdp outp ghd_p hold hold_b 8.5} {bshp vcm gshp sh sh_b 11}}
-    {{btc1 vcm gtc1 tc1 tc1_b 10.4} {btop vcm gtop top top_b 10.4}}
+    {{bas vcm gas as as_b 10.4} {bax vcm gax ax ax_b 10.4}}
     {{bhdn outn ghd_n hold hold_b 8.5} {bshn vcm gshn sh sh_b 6.8}}
-    {{binn vinn gin_n trk trk_b 8.5} {brn vcm grs_n c2r c2r_b 7.6}}
+    {{binn vinn gin_n trk trk_b 8.5} {brn vcm grs_n c2r c2r_b 6.4}}
 }
 set column_width 27.6
 
@@ -153,8 +153,8 @@ set column_width 27.6
 # C1 bottom node's devices stand together on the outer side of the share switch and the C2 bottom
 # node's on the inner side, each group with its own reference switch, so that neither node's
 # track runs past the other's stubs. Each C1 bottom node carries the junctions that its C2 node
-# carries, in the same widths. The top switches stand at the middle, so that their boosted gate
-# lines stay short. The gap after the hold switch moves the input and hold switches out from under
+# carries, in the same widths. The top switches stand at the middle, where the two sides' top
+# nodes meet their vsum track alike. The gap after the hold switch moves the input and hold switches out from under
 # C1's exits: C1 floats while the output steps in each accumulation, so its bottom node must keep
 # away from CA's bottom and the output (1.3 fF without the gap, 0.9 fF with it).
 proc main_row {s} {
@@ -184,19 +184,19 @@ proc main_row {s} {
         {gap 0.8} \
         {ptap vss} \
         [list n 2 0.15 vcm vss c1b$s] \
-        [list n 2 0.15 vsum vss c1b$s] \
-        [list n 2 0.15 vsum vss c1b$s] \
+        [list n 2 0.15 vcm vss c1b$s] \
+        [list n 2 0.15 vcm vss c1b$s] \
         [list n 0.84 0.15 c1b$s gsh$s c2b$s] \
-        [list n 2 0.15 c2b$s as vsum] \
-        [list n 2 0.15 c2b$s ax vsum] \
+        [list n 2 0.15 c2b$s gas vcm] \
+        [list n 2 0.15 c2b$s gax vcm] \
         [list n 2 0.15 c2b$s grs_$s vcm] \
-        [list n 1.5 0.15 c2t$s grs_$s vcm] \
+        [list n 1.5 0.15 c2t$s c2r vsum] \
         {ptap vss} \
         {gap 0.8} \
         $reference_c2 \
         $tap \
-        [list n 1 0.15 c2t$s gtop vcm] \
-        [list n 1 0.15 c1t$s gtc1 vcm]]
+        [list n 1 0.15 c2t$s top vsum] \
+        [list n 1 0.15 c1t$s tc1 vsum]]
 }
 
 # Mirror a device list about the middle: reverse it and swap each device's source and drain
@@ -274,7 +274,7 @@ set middle [expr {$ax0 + 69.0}]
 set array_nets {{sump ap} {c1tp c1bp} {c2tp c2bp} {c2tn c2bn} {c1tn c1bn} {sumn an}}
 set ports {vinp vinn vrefp vrefn vcm vsum sump sumn outp outn rst rst_b trk trk_b sh sh_b tc1 tc1_b
     top top_b c2r c2r_b as as_b ax ax_b hold hold_b vdda vss}
-set unused_ports {rst_b as_b ax_b}
+set unused_ports {rst_b tc1_b top_b}
 
 # Collect the rows' terminals in a scratch cell
 load cdn_scratch -force
@@ -302,8 +302,8 @@ lappend keys(a) shield.1 shield.2 shield.3
 # tracks off the summing nodes: C2's top rises by vcm - vsum at the first c2r after track, and
 # charge coupled into one summing node more than the other is an offset of the whole conversion.
 set preferred [dict create \
-    a {c1bp shield.1 c1bn shield.2 c2bp c2bn vdda vrefp vcm vrefn c1tp c2tp c1tn c2tn shield.3 sump sumn ap an outn outp vinn vinp vsum vss} \
-    c2 {vss vdda vcm gtop gshn gshp bb.k2 bt.k2 ng.k2 x.k2 grs_n grs_p}]
+    a {c1bp shield.1 c1bn shield.2 c2bp c2bn vdda vrefp vcm vrefn c1tp c2tp c2tn c1tn shield.3 sump sumn ap an outn outp vinn vinp vsum vss} \
+    c2 {vss vdda vcm gax gshn gshp bb.k2 bt.k2 ng.k2 x.k2 grs_n grs_p}]
 foreach channel $channel_order {
     set unique [lsort -unique $keys($channel)]
     set ordered {}

@@ -18,20 +18,21 @@ xbinp vinp gin_p trk trk_b vdda vss cdn_boost cw=8.5
 xbinn vinn gin_n trk trk_b vdda vss cdn_boost cw=8.5
 xbhdp outp ghd_p hold hold_b vdda vss cdn_boost cw=8.5
 xbhdn outn ghd_n hold hold_b vdda vss cdn_boost cw=8.5
-* tops to vcm (cw 10.4): 0.84 vdda
-xbtc1 vcm gtc1 tc1 tc1_b vdda vss cdn_boost cw=10.4
-xbtop vcm gtop top top_b vdda vss cdn_boost cw=10.4
+* C2's bottoms back to vcm in accumulation, one booster for each sign's pair (cw 10.4: about
+* 0.8 vdda into two 2 um gates, so a gate over a 0.55 V bottom stays under 1.98 V at ff_hot)
+xbas vcm gas as as_b vdda vss cdn_boost cw=10.4
+xbax vcm gax ax ax_b vdda vss cdn_boost cw=10.4
 * share switch, one booster a side. p (cw 11): 0.87 vdda. The n side passes 0.30..0.80 V, so its
 * lift is the largest that keeps its oxide under 1.98 V (cw 6.8: 0.70 vdda, Vgs 1.89 V at 0.30 V,
 * ff_hot)
 xbshp vcm gshp sh sh_b vdda vss cdn_boost cw=11
 xbshn vcm gshn sh sh_b vdda vss cdn_boost cw=6.8
-* C2 reset (cw 7.4): 0.68 vdda, Vgs 1.82 V at vsum 0.30 V, ff_hot. What each c2r switch leaves on C2
-* at turn-off follows its gate's lift and speed, and the two must cancel between the sides: xbrn's
-* Cb is set on the extracted network (cw 7.6: ratio error 0.03 / 0.09% at ss_cold / ff_hot, against
-* 0.12 / 0.07% with 7.4)
+* C2's bottom to vcm in reset (cw 7.4), the node at vcm. The charge each c2r switch leaves on C2 at
+* turn-off follows its gate's lift, and with the share switches' channel charge, which differs
+* between the sides' lifts, it must cancel between the sides: xbrn's Cb is set on the extracted
+* network (cw 6.4 against 7.6 before C2's top moved to vsum)
 xbrp vcm grs_p c2r c2r_b vdda vss cdn_boost cw=7.4
-xbrn vcm grs_n c2r c2r_b vdda vss cdn_boost cw=7.6
+xbrn vcm grs_n c2r c2r_b vdda vss cdn_boost cw=6.4
 
 * ---- sampling: summing nodes to vsum (opens first), input onto CA ----------------------------------
 * rst: W 2 um at Vgs >= 1.37 V (ss_cold, node 0.25 V): ~400 ohm, tau 0.2 ns with 0.5 pF
@@ -57,13 +58,15 @@ xmrfp vrefp trk_b c1bp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 p
 * vrefn 0.30 V: nfet alone, W 0.5 um, Vgs >= 1.32 V: ~3 kohm
 xmrfn vrefn trk c1bn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* ---- tops to vcm: C1 in track and division (tc1), C2 in division (top) ---------------------------
-* W 1 um boosted from vcm: ~1 kohm, tau 0.5 ns; small so that its channel charge (~1 fF x Vov) is
-* small, and equal on both sides (CM)
-xmt1p c1tp gtc1 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt1n c1tn gtc1 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt2p c2tp gtop vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmt2n c2tn gtop vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- tops to vsum: C1 in track and division (tc1), C2 in division (top) --------------------------
+* C2's top sits at the summing level whenever it is held, so it does not swing when it joins a
+* summing node, and its parasitic carries no charge that follows the decision (failure F39).
+* W 1 um at Vgs >= 1.37 V: ~1 kohm, tau 0.5 ns; small, so that its channel charge is small and
+* equal on both sides
+xmt1p c1tp tc1 vsum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt1n c1tn tc1 vsum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2p c2tp top vsum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2n c2tn top vsum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- share switch: C1 and C2 bottoms joined -----------------------------------------------------
 * W 0.84 um boosted from vcm: ~1.5 kohm into C/2 = 0.25 pF, tau 0.4 ns against 5 ns (budget).
@@ -76,38 +79,40 @@ xmshn c1bn gshn c2bn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 
 * ---- balance: each bottom node carries the other's switch junctions, held off ------------------
 * The division ratio is C2/(C1 + C2) of the bottom nodes' whole capacitance; a junction on one node
-* and not the other is a ratio error . C1b gets two off nfets like
-* C2b's vsum switches; C2b gets an off copy of C1b's reference switch.
-xmq1p c1bp vss vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq2p c1bp vss vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq1n c1bn vss vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmq2n c1bn vss vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* and not the other is a ratio error. C1b gets two off nfets like C2b's accumulation switches;
+* C2b gets an off copy of C1b's reference switch.
+xmq1p c1bp vss vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq2p c1bp vss vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq1n c1bn vss vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq2n c1bn vss vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmqrp vrefp vdda c2bp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmqrn vrefn vss c2bn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* ---- accumulation: C2 top to a summing node, C2 bottom to vsum -----------------------------------
+* ---- accumulation: C2 top to a summing node, C2 bottom back to vcm -------------------------------
 * tops: nodes at the summing level (0.25 V) once on: nfet W 2 um, Vgs >= 1.37 V, ~400 ohm
 xmasp c2tp as sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmasn c2tn as sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmaxp c2tp ax sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmaxn c2tn ax sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* bottoms to vsum on either sign: two nfets W 2 um in parallel, one on as and one on ax
-xmbsp c2bp as vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbxp c2bp ax vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbsn c2bn as vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbxn c2bn ax vsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Bottoms to vcm, where c2r left them, on either sign: only the differential half moves, and no
+* common-mode charge reaches the summing nodes. The node spans 0.55..1.05 V, so the gates are
+* boosted. W 2 um: ~600 ohm at ss_cold in series with C2 in the loop, tau 0.3 ns
+xmbsp c2bp gas vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbxp c2bp gax vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbsn c2bn gas vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbxn c2bn gax vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- C2's plates to vcm before a division (c2r) -------------------------------------------------
-* Both plates go to vcm together, so C2 starts each division empty whatever its top plate's
-* parasitic. With the top left floating, C2 kept 19..20 mV, 1.6 mV apart between the sides.
-* The gate is lifted from vcm, not from C2's bottom: lifting from the bottom took Cb's bottom
+* ---- C2 reset before a division (c2r): bottom to vcm, top to vsum --------------------------------
+* Both plates are set together, so C2 starts each division with the same charge on both sides
+* whatever its plates' parasitics. With the top left floating, C2 kept 19..20 mV, 1.6 mV apart
+* between the sides.
+* The bottom gate is lifted from vcm, not from C2's bottom: lifting from the bottom took Cb's bottom
 * charge out of that node and left no time to settle in the 2 ns of c2r at ss_cold.
-* bottom W 2 um, top W 1.5 um: their RC products to the two plates' parasitics match, so C2 stays
-* empty while both plates rise
+* bottom W 2 um boosted; top W 1.5 um on the phase itself, the node at vsum
 xmrsp c2bp grs_p vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrsn c2bn grs_n vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrtp c2tp grs_p vcm vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xmrtn c2tn grs_n vcm vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmrtp c2tp c2r vsum vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmrtn c2tn c2r vsum vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * C1's bottom carries an off copy of it, so that both bottom nodes keep equal junctions
 xmq3p c1bp vss vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmq3n c1bn vss vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
