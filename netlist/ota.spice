@@ -83,17 +83,19 @@ xm12a outn vbr vdda vdda sky130_fd_pr__pfet_01v8 w=14 l=0.35 ad=4.06 as=4.06 pd=
 xm11b outp ctrl vdda vdda sky130_fd_pr__pfet_01v8 w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xm12b outp vbr vdda vdda sky130_fd_pr__pfet_01v8 w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
-* ---- Miller compensation: Cc 0.35 pF in series with Rz ~2.6 kohm ---------------------------------
-* Rz > 1/gm2 puts the zero in the left half-plane near the second pole (PM +10 deg at ff_hot); more
-* lifts the gain past crossover. (tail/2)/Cc = 143 V/us a side. Bottom plates on the outputs.
-xrza xa za vss sky130_fd_pr__res_high_po w=1.41 l=10
-xrzb xb zb vss sky130_fd_pr__res_high_po w=1.41 l=10
-xcca za outn sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-xccb zb outp sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+* ---- Miller compensation: Cc 0.5 pF in series with Rz ~2.0 kohm ---------------------------------
+* Cc is set by the clock-high loop: with C2 off the summing nodes its feedback factor is ~1.45 times
+* the accumulate phase's, and 0.5 pF keeps its crossover (86..137 MHz) clear of the poles at
+* 0.3..1 GHz. Rz > 1/gm2 puts the zero in the left half-plane near the second pole; a longer Rz
+* buys phase and costs gain margin to its pole with xa. (tail/2)/Cc = 100 V/us a side.
+xrza xa za vss sky130_fd_pr__res_high_po w=1.41 l=7.5
+xrzb xb zb vss sky130_fd_pr__res_high_po w=1.41 l=7.5
+xcca za outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xccb zb outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * ---- SC CMFB ------------------------------------------------------------------------------------
 * Cs 20 fF a side: with ctrl's ~0.1 pF it senses the output CM at ~0.3; the loop crosses at
-* ~25 MHz with 92..99 deg
+* 15..31 MHz with 86..96 deg in either phase
 xcsp ctrl outp sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 xcsn ctrl outn sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 * Cr 40 fF a side: each cycle removes ~40% of a CM error, so the outputs reach vcm within ~1 us
@@ -185,8 +187,8 @@ xmd19 st pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 
 * ---- estimated wire loads (removed once drawn) ---------------------------------------------------
 * MIM bottom plates (metal3) to substrate, 10% of each cap, on its c1 terminal
-cpca outn vss 35f
-cpcb outp vss 35f
+cpca outn vss 50f
+cpcb outp vss 50f
 cpsp outp vss 2f
 cpsn outn vss 2f
 cprp rap vss 2f
