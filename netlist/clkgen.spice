@@ -28,49 +28,71 @@ xdc5 ckd4 ckd5 vdda vss clkgen_gap
 xdt1 tri trd1 vdda vss clkgen_gap
 xdt2 trd1 trd2 vdda vss clkgen_gap
 
+* ---- end of track: smp captured at the rising edge that ends the sampling cycle ------------------
+* smp is captured a gap late, so that the flop keeps its hold time when the controller's lines
+* change with the edge itself. ending is high through conversion cycle 1, ending3 three gaps later.
+xsmd smb smd1 vdda vss clkgen_gap
+xen0 smd1 ck pdi ending vdda vss clkgen_dffr
+xen1 ending ending_b vdda vss clkgen_inv
+xen3 ending ckd3 pdi ending3 vdda vss clkgen_dffr
+* end1, end2: the first two gaps after that edge, ck_d1 and ck_d2 while ending is high
+xed1 ckd1 ending ending_b end1 vdda vss clkgen_andtg
+xed2 ckd2 ending ending_b end2 vdda vss clkgen_andtg
+* conversion as clkgen sees it: conv, or ending before a late conv arrives
+xcx1 cvn ending_b ending cvxn vdda vss clkgen_andtg
+xcx2 cvxn cvx vdda vss clkgen_inv
+
 * ---- track lines -----------------------------------------------------------------------------------
-* az = trk and not (smp and clk low): the auto-zero opens at the fall in the last track cycle
-xaz0 smb ckn ck smck vdda vss clkgen_andtg
+* Each line closes with the controller's trk and opens from the edge that ends sampling, each a gap
+* after the last: az, rst (the sampling instant), trkp, then hold closes. trk delayed keeps every
+* line closed until its own time when the controller's lines arrive early.
+* az = trk and not pd and not ending: opens at the edge
 xaz1 tri pdb azn vdda vss clkgen_nand2
-xaz2 azn smck azi vdda vss clkgen_nor2
+xaz2 azn azp vdda vss clkgen_inv
+xaz3 azp ending_b ending azi vdda vss clkgen_andtg
 xazd azi az az_b vdda vss clkgen_drv
-* rst = trk and trk_d1 and not (az open and ck_d1 low): the sampling instant, a gap after az opens
-* Take az's own state in place of smp: smp and a low ck_d1 also meet for one gap after the rising
-* edge that raises smp, which pulsed rst open at the start of the sampling cycle.
-xrs0 azi ckd1 smck1 vdda vss clkgen_nor2
-xrs1 trd1 tri pdb rstn vdda vss clkgen_nand3
-xrs2 rstn smck1 rsti vdda vss clkgen_nor2
+* rst = trk_d1 and not pd and not end1: opens a gap after the edge, closes a gap after trk rises
+xrs1 trd1 pdb rsn vdda vss clkgen_nand2
+xrs2 end1 rsn rsti vdda vss clkgen_nor2
 xrsd rsti rst rst_b vdda vss clkgen_drv
-* trkp = trk_d1 and not pd
-xtp1 trd1 pdb trpn vdda vss clkgen_nand2
-xtp2 trpn trpi vdda vss clkgen_inv
+* trkp = (trk_d1 or trk_d2) and not pd and not end2: two gaps after the edge, a gap after trk rises
+xtp1 trd1 trd2 t12n vdda vss clkgen_nor2
+xtp2 t12n t12 vdda vss clkgen_inv
+xtp3 t12 pdb trpa vdda vss clkgen_nand2
+xtp4 end2 trpa trpi vdda vss clkgen_nor2
+xtp5 trpi trpn vdda vss clkgen_inv
 xtpd trpi trkp trkp_b vdda vss clkgen_drv
-* hold = conv and not trk_d2 (and not pd): closes two gaps after trk falls, opens with conv
-xho0 trd2 trd2n vdda vss clkgen_inv
-xho1 trd2n cvi pdb hon vdda vss clkgen_nand3
-xho2 hon hoi vdda vss clkgen_inv
+* hold = not pd and (ending3 or conv and not ending and not trk_d1): closes three gaps after the
+* edge, opens with conv. trk_d1 and ending keep an early conv from closing it before its time.
+xho1 trd1 ending hoe vdda vss clkgen_nor2
+xho2 hoe hoe_b vdda vss clkgen_inv
+xho3 cvi hoe hoe_b hoc vdda vss clkgen_andtg
+xho4 ending3 hoc hon vdda vss clkgen_nor2
+xho5 pdi hon hoi vdda vss clkgen_nor2
 xhod hoi hold hold_b vdda vss clkgen_drv
 
 * ---- division window -------------------------------------------------------------------------------
-* c2r = (conv or smp) and ck_d1 and not ck_d2, and never with as or ax: from rise + g to rise + 2g.
-* smp keeps cycle 1's window whole when conv arrives late; as and ax block any overlap
+* c2r = (conv or ending) and ck_d1 and not ck_d2, and never with as or ax: from rise + g to rise + 2g.
+* ending keeps cycle 1's window whole when conv arrives late; as and ax block any overlap.
+* In cycle 1 as opens with rst at ck_d1, so the window is skewed later in every cycle: as then
+* opens ahead of it, and cycle 1's window stays as wide as the others.
 xrc0 ckd2 ckd2n vdda vss clkgen_inv
-xrcs cvn smn cvs vdda vss clkgen_nand2
-xrc1 ckd1 ckd2n cvs rcn vdda vss clkgen_nand3
+xrc1 ckd1 ckd2n cvx rcn vdda vss clkgen_nand3
 xrca asi axi aan vdda vss clkgen_nor2
 xrcb aan aai vdda vss clkgen_inv
 xrc2 rcn rcb vdda vss clkgen_inv
-xrc3 rcb aan aai rci vdda vss clkgen_andtg
+xrc3 rcb rcd vdda vss clkgen_skew
+xrc4 rcd aan aai rci vdda vss clkgen_andtg
 xrcd rci c2r c2r_b vdda vss clkgen_drv
-* top = conv and ck and ck_d3: from rise + 3g to the fall (a gap after c2r opens)
-xto1 ckd3 ck cvi topn vdda vss clkgen_nand3
+* top = (conv or ending) and ck and ck_d3: from rise + 3g to the fall, after c2r opens
+xto1 ckd3 ck cvx topn vdda vss clkgen_nand3
 xto2 topn topi vdda vss clkgen_inv
 xtod topi top top_b vdda vss clkgen_drv
 * tc1 = top or trkp
 xtc1 topn trpn tc1i vdda vss clkgen_nand2
 xtcd tc1i tc1 tc1_b vdda vss clkgen_drv
-* sh = conv and ck_d1 and ck_d4: from rise + 4g to fall + g
-xsh1 ckd4 ckd1 cvi shn vdda vss clkgen_nand3
+* sh = (conv or ending) and ck_d1 and ck_d4: from rise + 4g to fall + g
+xsh1 ckd4 ckd1 cvx shn vdda vss clkgen_nand3
 xsh2 shn shi vdda vss clkgen_inv
 xshd shi sh sh_b vdda vss clkgen_drv
 
@@ -231,6 +253,34 @@ xisl s1 q vdda vss clkgen_inv
 xifs q s3 vdda vss clkgen_inv
 xtfs s3 s1 cb cc vdda vss clkgen_tg
 .ends clkgen_dff
+
+* rising-edge D flip-flop as above, with q held low while r is high
+.subckt clkgen_dffr d c r q vdda vss
+xri r rb vdda vss clkgen_inv
+xci c cb vdda vss clkgen_inv
+xcb cb cc vdda vss clkgen_inv
+* master
+xtma d m1 cb cc vdda vss clkgen_tg
+xima m1 rb m2 vdda vss clkgen_nand2
+xifa m2 m3 vdda vss clkgen_inv
+xtfa m3 m1 cc cb vdda vss clkgen_tg
+* slave
+xtsl m2 s1 cc cb vdda vss clkgen_tg
+xisl r s1 q vdda vss clkgen_nor2
+xifs q s3 vdda vss clkgen_inv
+xtfs s3 s1 cb cc vdda vss clkgen_tg
+.ends clkgen_dffr
+
+* skew: 42 kohm into an 18 fF MIM capacitor and two inverters, about 0.6 / 1.0 / 0.45 ns at tt /
+* ss_cold / ff_hot: longer than rst's and as's decode from ck_d1
+.subckt clkgen_skew a y vdda vss
+xr a d vss sky130_fd_pr__res_high_po w=0.35 l=42
+xc d vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xn1 d1 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp1 d1 d vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn2 y d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 y d1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends clkgen_skew
 
 * ---- estimated wire loads (removed once drawn) -------------------------------------------------
 * None inside the block: its cells sit side by side. The routing of the phase lines from here to the
