@@ -44,21 +44,21 @@ xcx2 cvxn cvx vdda vss clkgen_inv
 
 * ---- track lines -----------------------------------------------------------------------------------
 * Each line closes with the controller's trk and opens from the edge that ends sampling, each a gap
-* after the last: az, rst (the sampling instant), trkp, then hold closes. trk delayed keeps every
-* line closed until its own time when the controller's lines arrive early.
-* az = trk and not pd and not ending: opens at the edge
-xaz1 tri pdb azn vdda vss clkgen_nand2
-xaz2 azn azp vdda vss clkgen_inv
+* after the last: az, rst (the sampling instant), trkp, then hold closes. trk delayed holds each
+* line closed until its own time when the controller's lines change with the edge itself.
+* az = (trk or trk_d1) and not pd and not ending: opens at the edge
+xaz1 tri trd1 azo vdda vss clkgen_nor2
+xaz2 pdi azo azp vdda vss clkgen_nor2
 xaz3 azp ending_b ending azi vdda vss clkgen_andtg
 xazd azi az az_b vdda vss clkgen_drv
-* rst = trk_d1 and not pd and not end1: opens a gap after the edge, closes a gap after trk rises
-xrs1 trd1 pdb rsn vdda vss clkgen_nand2
-xrs2 end1 rsn rsti vdda vss clkgen_nor2
-xrsd rsti rst rst_b vdda vss clkgen_drv
-* trkp = (trk_d1 or trk_d2) and not pd and not end2: two gaps after the edge, a gap after trk rises
+* trk_d1 or trk_d2, and not pd: rst and trkp close a gap after trk rises
 xtp1 trd1 trd2 t12n vdda vss clkgen_nor2
 xtp2 t12n t12 vdda vss clkgen_inv
 xtp3 t12 pdb trpa vdda vss clkgen_nand2
+* rst = (trk_d1 or trk_d2) and not pd and not end1: opens a gap after the edge
+xrs1 end1 trpa rsti vdda vss clkgen_nor2
+xrsd rsti rst rst_b vdda vss clkgen_drv
+* trkp = (trk_d1 or trk_d2) and not pd and not end2: opens two gaps after the edge
 xtp4 end2 trpa trpi vdda vss clkgen_nor2
 xtp5 trpi trpn vdda vss clkgen_inv
 xtpd trpi trkp trkp_b vdda vss clkgen_drv
@@ -271,8 +271,8 @@ xifs q s3 vdda vss clkgen_inv
 xtfs s3 s1 cb cc vdda vss clkgen_tg
 .ends clkgen_dffr
 
-* skew: 42 kohm into an 18 fF MIM capacitor and two inverters, about 0.6 / 1.0 / 0.45 ns at tt /
-* ss_cold / ff_hot: longer than rst's and as's decode from ck_d1
+* skew: 42 kohm into an 18 fF MIM capacitor and two inverters, about 1.0 / 1.5 / 0.7 ns at tt /
+* ss_cold / ff_hot, 0.4..0.7 ns longer than the decode of rst and as from ck_d1
 .subckt clkgen_skew a y vdda vss
 xr a d vss sky130_fd_pr__res_high_po w=0.35 l=42
 xc d vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3

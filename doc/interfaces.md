@@ -91,22 +91,23 @@ held state and made the comparator keep its last decision against 5 mV of the ot
 
 | line | when |
 |---|---|
-| az | trk, opening at clk's fall in the last track cycle (smp high): the opamp's auto-zero |
-| rst | trk, opening a gap after az, still before the rising edge that ends track: the sampling instant |
-| trkp | trk, opening a gap after the rising edge: input switches, C1 to the reference |
-| c2r | in conversion (and with smp) from H's start + gap to + 2 gaps, never with as or ax: C2's bottom and top to vcm, so C2 starts each division empty |
+| az | trk, opening at the rising edge that ends the sampling cycle: the opamp's auto-zero |
+| rst | trk, closing a gap after trk rises and opening a gap after az: the sampling instant |
+| trkp | trk, closing a gap after trk rises and opening a gap after rst: input switches, C1 to the reference |
+| c2r | in conversion from H's start + gap to + 2 gaps, both edges skewed about 1 ns later (so that as opens first in cycle 1), never with as or ax: C2's bottom and top to vcm, so C2 starts each division empty |
 | tc1 | trk, and top: C1's top to vcm |
 | top | in conversion from H's start + 3 gaps to clk's fall: C2's top to vcm |
 | sh | in conversion from H's start + 4 gaps to clk's fall + gap: C1 and C2 bottoms joined |
 | strobe | clk low, whenever not in power-down (latch evaluates at clk's fall, resets in H) |
 | sgn | latch q captured at clk's fall + about 5 ns, held for the cycle |
 | as / ax | trk (as: C2 empty), and in conversion from clk's fall + 5 ns to clk's rise - gap, by sgn |
-| hold | conv, closing a gap after trkp opens |
+| hold | conv, closing a gap after trkp opens (three gaps after the edge that ends sampling) and opening as conv falls |
 | c1 / c2 | SC CMFB phases: c1 in H (Cr to vcm and to the servo's vrr), c2 in L (Cr across the outputs and ctrl), non-overlapping, running whenever not in power-down |
 | calp | cal or trk: the preamp's inputs rest on vcm, and its boosters recharge, in every track phase |
 
 The controller sets trk, conv, cal, smp and t at the rising edge; conversion: cycle 0 trk and smp,
-cycles 1..9 conv. Decision k (k = 1..8: b(8-k); 9: dsub) is the sgn that the controller samples at the rising
+cycles 1..9 conv. clkgen captures smp at the rising edge that ends cycle 0 and times az, rst, trkp
+and hold from that edge, so lines that reach the macro up to 5 ns after the edge move none of them. Decision k (k = 1..8: b(8-k); 9: dsub) is the sgn that the controller samples at the rising
 edge that starts cycle k+1.
 
 ## Controller
@@ -148,6 +149,7 @@ row's unit. A deck has no `.lib`, no seed and no `.temp`. You run one with
 | bias_start | bias with the real receivers and the network; pd release and a slow vdda ramp | start_us, vcm and vsum under the network's charge, the level of vdda at which bias_ok rises, the power-down currents |
 | switch_ron | each switch class as in the network, with its own booster, carrying 10 uA from a node held at a set level | ron_CLASS_max_ohm for each class |
 | cmp_trim | bias, preamp, latch, clkgen and the controller's search | offset_trimmed_mv and offset_untrimmed_mv |
+| clk_phases | clkgen alone, its phase lines loaded with estimated capacitors; the controller's lines 0, 3 and 5 ns late in three sampling cycles | hazards: az, rst or as closing again after they open, and cycle-1 c2r windows under 90 % of cycle 2's; the opening times of az, rst, trkp and hold after the edge and c2r's width in cycles 1 and 2, for each delay |
 
 Notes that a reader of a deck would not expect:
 
