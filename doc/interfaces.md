@@ -94,7 +94,7 @@ held state and made the comparator keep its last decision against 5 mV of the ot
 | az | trk, opening at the rising edge that ends the sampling cycle: the opamp's auto-zero |
 | rst | trk, closing a gap after trk rises and opening a gap after az: the sampling instant |
 | trkp | trk, closing a gap after trk rises and opening a gap after rst: input switches, C1 to the reference |
-| c2r | in conversion from H's start + gap to + 2 gaps, both edges skewed about 1 ns later (so that as opens first in cycle 1), never with as or ax: C2's bottom and top to vcm, so C2 starts each division empty |
+| c2r | in conversion from H's start + gap to + 2 gaps, both edges skewed 0.7..1.5 ns later (so that as opens first in cycle 1), never with as or ax: C2's bottom and top to vcm, so C2 starts each division empty |
 | tc1 | trk, and top: C1's top to vcm |
 | top | in conversion from H's start + 3 gaps to clk's fall: C2's top to vcm |
 | sh | in conversion from H's start + 4 gaps to clk's fall + gap: C1 and C2 bottoms joined |
@@ -107,8 +107,9 @@ held state and made the comparator keep its last decision against 5 mV of the ot
 
 The controller sets trk, conv, cal, smp and t at the rising edge; conversion: cycle 0 trk and smp,
 cycles 1..9 conv. clkgen captures smp at the rising edge that ends cycle 0 and times az, rst, trkp
-and hold from that edge, so lines that reach the macro up to 5 ns after the edge move none of them. Decision k (k = 1..8: b(8-k); 9: dsub) is the sgn that the controller samples at the rising
-edge that starts cycle k+1.
+and hold from that edge, so lines that reach the macro up to 5 ns after the edge move none of them.
+Decision k (k = 1..8: b(8-k); 9: dsub) is the sgn that the controller samples at the rising edge
+that starts cycle k+1.
 
 ## Controller
 
