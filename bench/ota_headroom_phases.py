@@ -13,23 +13,23 @@ def pair(name, srcs, srcs_b, note):
         L.append(f"r{n} {prev} {n} 100")
 V="{vdd}"; NV="{-vdd}"
 ti=40  # track starts here: the boosted switches first charge their caps with their phase low
-ta=t0-50+0.5  # the auto-zero opens at the clock's fall in the last track cycle
+ta=t0        # the auto-zero opens at the edge that ends track
 tr0=ta+g      # rst and C2's empty state open a gap later
 pair("az",[f"pwl(0 0 {ti}n 0 {ti+tr}n {V} {ta}n {V} {ta+tr}n 0)"],[f"pwl(0 {V} {ti}n {V} {ti+tr}n 0 {ta}n 0 {ta+tr}n {V})"],
-     "az: auto-zero in track, opens first, at the clock's fall in the last track cycle")
+     "az: auto-zero in track, opens first, at the edge that ends track")
 pair("rst",[f"pwl(0 0 {ti}n 0 {ti+tr}n {V} {tr0}n {V} {tr0+tr}n 0)"],[f"pwl(0 {V} {ti}n {V} {ti+tr}n 0 {tr0}n 0 {tr0+tr}n {V})"],
      "rst: track, opens a gap after az (the sampling instant)")
-pair("trk",[f"pwl(0 0 {ti}n 0 {ti+tr}n {V} {t0+g}n {V} {t0+g+tr}n 0)"],[f"pwl(0 {V} {ti}n {V} {ti+tr}n 0 {t0+g}n 0 {t0+g+tr}n {V})"],
+pair("trk",[f"pwl(0 0 {ti}n 0 {ti+tr}n {V} {t0+2*g}n {V} {t0+2*g+tr}n 0)"],[f"pwl(0 {V} {ti}n {V} {ti+tr}n 0 {t0+2*g}n 0 {t0+2*g+tr}n {V})"],
      "trk: track, opens a gap after rst")
-pair("hold",[f"pwl(0 0 {t0+2*g}n 0 {t0+2*g+tr}n {V})"],[f"pwl(0 {V} {t0+2*g}n {V} {t0+2*g+tr}n 0)"],
+pair("hold",[f"pwl(0 0 {t0+3*g}n 0 {t0+3*g+tr}n {V})"],[f"pwl(0 {V} {t0+3*g}n {V} {t0+3*g+tr}n 0)"],
      "hold: conversion, closes a gap after trk opens")
 pair("c2r",[f"pulse(0 {V} {t0+g}n {tr}n {tr}n {g-tr}n 100n 9)"],[f"pulse({V} 0 {t0+g}n {tr}n {tr}n {g-tr}n 100n 9)"],
      "c2r: C2's bottom to vcm, conversion cycles, from clk rise + g to + 2g")
 pair("top",[f"pulse(0 {V} {t0+3*g}n {tr}n {tr}n {wt}n 100n 9)"],[f"pulse({V} 0 {t0+3*g}n {tr}n {tr}n {wt}n 100n 9)"],
-     "top: C2's top to vcm, conversion cycles, from clk rise + 3g to clk fall")
-pair("tc1",[f"pwl(0 0 {ti}n 0 {ti+tr}n {V} {t0+g}n {V} {t0+g+tr}n 0)", f"pulse(0 {V} {t0+3*g}n {tr}n {tr}n {wt}n 100n 9)"],
-           [f"pwl(0 {V} {ti}n {V} {ti+tr}n 0 {t0+g}n 0 {t0+g+tr}n {V})", f"pulse({V} 0 {t0+3*g}n {tr}n {tr}n {wt}n 100n 9)", f"dc {NV}"],
-     "tc1 = trk or top: C1's top to vcm")
+     "top: C2's top to vsum, conversion cycles, from clk rise + 3g to clk fall")
+pair("tc1",[f"pwl(0 0 {ti}n 0 {ti+tr}n {V} {t0+2*g}n {V} {t0+2*g+tr}n 0)", f"pulse(0 {V} {t0+3*g}n {tr}n {tr}n {wt}n 100n 9)"],
+           [f"pwl(0 {V} {ti}n {V} {ti+tr}n 0 {t0+2*g}n 0 {t0+2*g+tr}n {V})", f"pulse({V} 0 {t0+3*g}n {tr}n {tr}n {wt}n 100n 9)", f"dc {NV}"],
+     "tc1 = trk or top: C1's top to vsum")
 pair("sh",[f"pulse(0 {V} {t0+4*g}n {tr}n {tr}n {wt}n 100n 9)"],[f"pulse({V} 0 {t0+4*g}n {tr}n {tr}n {wt}n 100n 9)"],
      "sh: C1 and C2 bottoms joined, from clk rise + 4g to clk fall + g")
 pair("ax",[f"pulse(0 {V} {t0+55}n {tr}n {tr}n {wa}n 100n 7)"],[f"pulse({V} 0 {t0+55}n {tr}n {tr}n {wa}n 100n 7)"],

@@ -34,22 +34,22 @@ def main():
     starts = [TRACK_END, TRACK_END + conversion_length + SECOND_TRACK]
     track_starts = [0, TRACK_END + conversion_length]
 
-    # track: auto-zero and reset open before the edge that ends it; inputs and references a gap after
-    az = [(t, s - half + 0.5) for t, s in zip(track_starts, starts)]
-    rst = [(t + GAP if t else 0, s - half + 0.5 + GAP) for t, s in zip(track_starts, starts)]
-    trk = [(t + GAP if t else boost_start, s + GAP) for t, s in zip(track_starts, starts)]
-    line(lines, "az", az, "az: auto-zero, opens at the clock's fall in the last track cycle")
+    # track: from the edge that ends it, auto-zero, reset, then inputs and references, a gap apart
+    az = [(t, s) for t, s in zip(track_starts, starts)]
+    rst = [(t + GAP if t else 0, s + GAP) for t, s in zip(track_starts, starts)]
+    trk = [(t + GAP if t else boost_start, s + 2 * GAP) for t, s in zip(track_starts, starts)]
+    line(lines, "az", az, "az: auto-zero, opens at the edge that ends track")
     line(lines, "rst", rst, "rst: summing nodes at vsum, opens a gap after az")
-    line(lines, "trk", trk, "trk: inputs and references, opens a gap after the edge")
+    line(lines, "trk", trk, "trk: inputs and references, opens a gap after rst")
 
     # conversions: flip, then a division in every clock-high and an accumulation in every clock-low
-    line(lines, "hold", [(s + 2 * GAP, s + conversion_length) for s in starts],
-         "hold: closes two gaps after the edge, opens as the conversion ends")
+    line(lines, "hold", [(s + 3 * GAP, s + conversion_length) for s in starts],
+         "hold: closes three gaps after the edge, opens as the conversion ends")
     rises = [s + k * PERIOD for s in starts for k in range(CYCLES)]
     line(lines, "c2r", [(r + GAP, r + 2 * GAP - EDGE) for r in rises],
          "c2r: C2's bottom to vcm, from the edge + g to + 2g")
     line(lines, "top", [(r + 3 * GAP, r + half - EDGE) for r in rises],
-         "top: C2's top to vcm, from the edge + 3g to the clock's fall")
+         "top: C2's top to vsum, from the edge + 3g to the clock's fall")
     line(lines, "sh", [(r + 4 * GAP, r + half + GAP) for r in rises],
          "sh: C1 and C2 bottoms joined, from the edge + 4g to the fall + g")
     line(lines, "tc1", sorted(trk + [(r + 3 * GAP, r + half - EDGE) for r in rises]),

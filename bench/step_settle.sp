@@ -13,15 +13,16 @@ vpd pd0 0 pwl(0 {vccd} 10n {vccd} 10.5n 0)
 rpd pd0 pd 50
 
 * Controller lines 3 ns after the rising edge, as the co-simulated controller's bridges give them.
-* Track until the edge at 725 ns; conversion A in cycles 1..9 (725..1625 ns); one track cycle;
-* conversion B from the edge at 1725 ns. smp marks each sampling cycle.
-vtrk trk0 0 pwl(0 0 20n 0 20.3n {vccd} 728n {vccd} 728.3n 0 1628n 0 1628.3n {vccd} 1728n {vccd}
-+ 1728.3n 0)
+* Track until the edge at 1225 ns (the opamp's CM servo settles within about 1.2 us of the wake);
+* conversion A in cycles 1..9 (1225..2125 ns); one track cycle; conversion B from the edge at
+* 2225 ns. smp marks each sampling cycle.
+vtrk trk0 0 pwl(0 0 20n 0 20.3n {vccd} 1228n {vccd} 1228.3n 0 2128n 0 2128.3n {vccd} 2228n {vccd}
++ 2228.3n 0)
 rtrk trk0 trk 200
-vconv conv0 0 pwl(0 0 728n 0 728.3n {vccd} 1628n {vccd} 1628.3n 0 1728n 0 1728.3n {vccd})
+vconv conv0 0 pwl(0 0 1228n 0 1228.3n {vccd} 2128n {vccd} 2128.3n 0 2228n 0 2228.3n {vccd})
 rconv conv0 conv 200
-vsmp smp0 0 pwl(0 0 628n 0 628.3n {vccd} 728n {vccd} 728.3n 0 1628n 0 1628.3n {vccd} 1728n {vccd}
-+ 1728.3n 0)
+vsmp smp0 0 pwl(0 0 1128n 0 1128.3n {vccd} 1228n {vccd} 1228.3n 0 2128n 0 2128.3n {vccd} 2228n
++ {vccd} 2228.3n 0)
 rsmp smp0 smp 200
 vcal cal0 0 0
 rcal cal0 cal 200
@@ -35,8 +36,8 @@ rt3 t00 t3 200
 
 * Input through 1 kohm: +200 mV for A (code 153: steps 6..8 straight, straight, crossed), then
 * -200 mV for B (code 102: crossed, crossed, straight), changed while A converts
-vip vip0 0 pwl(0 0.9 1200n 0.9 1205n 0.7)
-vin vin0 0 pwl(0 0.7 1200n 0.7 1205n 0.9)
+vip vip0 0 pwl(0 0.9 1700n 0.9 1705n 0.7)
+vin vin0 0 pwl(0 0.7 1700n 0.7 1705n 0.9)
 rip vip0 vinp 1k
 rin vin0 vinn 1k
 
@@ -47,20 +48,20 @@ set num_threads=1
 save v(xadc.outp) v(xadc.outn) v(xadc.hold) v(xadc.sh) v(xadc.ax) v(xadc.as)
 + v(xadc.xcdn.c1bp) v(xadc.xcdn.c1tp) v(xadc.xcdn.c1bn) v(xadc.xcdn.c1tn)
 + v(xadc.xcdn.c2bp) v(xadc.xcdn.c2tp) v(xadc.xcdn.c2bn) v(xadc.xcdn.c2tn)
-tran 0.1n 2.551u 0 0.1n
+tran 0.1n 3.051u 0 0.1n
 echo "step_settle: transient done"
 
 let r = v(xadc.outp) - v(xadc.outn)
 let c1d = v(xadc.xcdn.c1bp) - v(xadc.xcdn.c1tp) - v(xadc.xcdn.c1bn) + v(xadc.xcdn.c1tn)
 let c2d = v(xadc.xcdn.c2bp) - v(xadc.xcdn.c2tp) - v(xadc.xcdn.c2bn) + v(xadc.xcdn.c2tn)
 
-* Held instants of conversion A, whose cycle k begins at 725 + 100 (k - 1) ns. r(k - 1) is held
+* Held instants of conversion A, whose cycle k begins at 1225 + 100 (k - 1) ns. r(k - 1) is held
 * through cycle k's high phase (C2 off the summing nodes), and C2's division from the fall, when
 * its top opens, until C2 joins a summing node five gaps later. r0 is taken at the strobe: the
 * comparator's kick moves the outputs for a few ns after the fall. The charge that C2 carries into
 * an accumulation is set when its top opens: the division ratios take C2's voltage just before.
-let ta = 725e-9
-let tb = 1725e-9
+let ta = 1225e-9
+let tb = 2225e-9
 
 * ---- flip: hold closes in cycle 1 -> r0 at the strobe --------------------------------------------
 meas tran th when v(xadc.hold)=0.8 rise=1
@@ -222,6 +223,7 @@ let step_s_mv = (r1b - r0b) * 1e3
 
 print settle_ns t_flip_ns t_div_ns t_acc_x_ns t_acc_s_ns step_x_mv step_s_mv r0a r0b
 print division_in_converter_pct e1a e2a e3a e1b e2b e3b reference_gain_pct c1_tracked c1_sampled
+print d1a d2a d3a d1b d2b d3b c1_sampled_b
 print step_sign_error_mv
 .endc
 .end

@@ -2,10 +2,15 @@ Design review
 =============
 
 Every finding of the plan's review (R1..R9), of the second review (S1..S3), of the review of the
-first landing (D1..D12) and of the review of the auto-zero change (A1..A5), with its severity, what
-answers it, and the test or run that covers it. Figures come from the schematic (hand-written
-transistors with estimated wire loads); none comes from the model or an extracted layout. "Open"
-means the fix is not in the landed design; the item then stands in ``signoff/pending``.
+first landing (D1..D12), of the review of the auto-zero change (A1..A5) and of the review of the
+drawn and cornered design (E1..E10), with its severity, what answers it, and the test or run that
+covers it. Rows R1..A5 give the figures of the runs they name, most of them on the schematic.
+Since the network was drawn, every bench that holds it simulates its extracted netlist (capacitance
+only) with the other blocks as hand-written transistors, and the E rows' figures come from such
+runs (signoff sim, 2026-12-25, unless named otherwise); none comes from a model. "Open" means the
+fix is not in the landed design; the item then stands in ``signoff/pending``. E1, E2, E4, E5, E8
+and E10 are taken by the issue on missing codes and the converter's timing; E3, E6, E7 and E9 by
+the issue that closes the corners, after the model's.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +80,7 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
      - no bench on the extracted network (5 fF more on one bottom node is 0.6 LSB of DNL)
      - serious
      - the network is drawn (layout/cdn.tcl), DRC and LVS clean; its boosters start under the drawn load (F29); signoff/gaydiv.toml carries cdn's layout key, so every bench with the network simulates its extracted netlist; a planted slip (the trim plate one column over) is caught
-     - signoff/cdn.toml's division_ratio row on the extracted network (0.031 / 0.031 / 0.095 % at tt / ss_cold / ff_hot, signoff run, 2026-12-24) and its fault cdn_trim_column; open in the whole converter, where step_settle's first division is 0.25..0.29 % short (F29)
+     - signoff/cdn.toml's division_ratio row on the extracted network and its fault cdn_trim_column; since the row judges the first division too, it misses (E2, F40)
    * - D1
      - opamp offset integrated by C2: |DNL| 1.06 LSB at 2.1 mV
      - serious
@@ -114,8 +119,8 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
    * - D8
      - ``c2r`` races ``as`` through the controller's delay
      - minor
-     - ``c2r`` gated by ``as`` and ``ax``, and kept whole by the controller's ``smp``
-     - adc with 3 ns on the controller's lines, at every corner
+     - ``c2r`` gated by ``as`` and ``ax``, and kept whole in cycle 1 by the smp that clkgen captures at the edge (E1)
+     - clk_phases with the controller's lines 0, 3 and 5 ns late (sampling_hazards); adc with 3 ns, at every corner
    * - D9
      - benches not loaded by their next stage
      - minor
@@ -149,7 +154,7 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
    * - A3
      - the MSB decision does not fit cycle 1
      - serious
-     - az opens at the clock's fall in the last track cycle and rst a gap later, both before the rising edge; the preamp rests on vcm in track, so the track-state output never reaches it
+     - az opens at the edge that ends track and rst a gap later (E1, F37); the preamp rests on vcm in track, so the track-state output never reaches it
      - the project row track_flip (r0 = +-1 mV after -+50 mV in track, ss_cold)
    * - A4
      - auto-zero switches boosted from vcm see outputs far from vcm
@@ -161,3 +166,53 @@ means the fix is not in the landed design; the item then stands in ``signoff/pen
      - serious
      - open: clkgen's RC gaps cut cmp_trim to 3.6 minutes a run (F35), still above half of CI; the output CM now sits within 8 mV of vcm (F22), so a bench without the opamp is the next step
      - doc/ci-time.md: 57 minutes, 369 CPU-minutes (CI's run, 0af9957)
+   * - E1
+     - clkgen closes the auto-zero and the reset again at the edge that ends sampling; c2r loses its cycle-1 window
+     - serious
+     - clkgen captures smp at the rising edge and opens az, rst and trkp a gap apart from it, then closes hold (F37)
+     - the project row sampling_hazards (clk_phases, lines 0, 3 and 5 ns late): 0 at tt, ss_cold and ff_hot
+   * - E2
+     - the first division is not judged
+     - serious
+     - open: cdn_ratio and step_settle judge the first division against what C1 holds before it; it is 0.13..0.21 % long from the trim surplus that offsets the bottom nodes' coupling, and the outputs' coupling into C1 moves divisions 2 and 3 inside the converter (F40)
+     - rows division_ratio (cdn) and division_in_converter (project): 0.21 % and 0.74 % at their worst corners, pending
+   * - E3
+     - bias_ok's supply trip follows the resistor corner
+     - serious
+     - open, for the issue that closes the corners
+     - bias_start at the crossing ss, -40 C, res and cap low
+   * - E4
+     - the converter misses codes at mid-scale: every step carries an error that follows the decision
+     - critical
+     - C2's top held at vsum and its bottom returned to vcm, so the top no longer swings (F39)
+     - the project row step_sign_error (step_settle): 0.011 / 0.027 / 0.028 mV at tt / ss_cold / ff_hot
+   * - E5
+     - stability shown in the accumulate phase only; the clock-high phase misses
+     - serious
+     - Cc 0.5 pF and Rz 2.0 kohm (F38)
+     - the project row pm_hold (ota_loop): 69.2 / 70.3 / 63.0 deg at tt / ss_cold / ff_hot; phase_margin and settle still met
+   * - E6
+     - the trim step grows with temperature and with the code
+     - serious
+     - open, for the issue that closes the corners
+     - trim_sweep; offset_trimmed (pending)
+   * - E7
+     - the network is not common-centroid
+     - serious
+     - open, for the issue that closes the corners
+     - the redrawn layout/cdn.tcl
+   * - E8
+     - CI's time depends on the machine
+     - serious
+     - cmp_trim without the opamp and the network; doc/ci-time.md counts CPU-minutes and the longest run
+     - doc/ci-time.md from CI's run on a clean clone
+   * - E9
+     - the stress row cannot tell an edge from a held overstress
+     - minor
+     - open, for the issue that closes the corners
+     - stress (pending with three attempts)
+   * - E10
+     - step_settle judges settling against its own value 1 ns before the next edge
+     - minor
+     - each accumulation is judged against the residue held 25 ns into the next cycle, each division against C2's voltage held after its top opens; r0 at the strobe, since the comparator's kick moves the outputs after the fall
+     - step_settle (settle): 11.3 / 16.9 / 8.0 ns at tt / ss_cold / ff_hot

@@ -490,3 +490,91 @@ extracted layout.
   network is flat, so it keeps no such subcircuit.
 - Fix: switch_ron runs with `--schematic` (it measures the switch classes, not the drawing). The
   next CI run on a clean clone (0af9957) passed, with every other figure unchanged.
+
+## F37: the end of track followed the controller's edge (clkgen)
+
+- Seen: with the controller's lines 3 ns late, as in adc, az and rst opened at the fall in the
+  sampling cycle, closed again at the rising edge and opened together when trk fell (az 575.6 /
+  625.6 / 628.5 ns at tt in a clkgen-only transient). `as` follows rst, so c2r lost its window in
+  cycle 1: 0.92 ns at tt with the lines 3 ns late and none at 5 ns, against 2.04 ns in cycle 2.
+  clk_phases on that clkgen at tt prints hazards = 8.
+- Cause: az and rst were decoded from smp and a low clock, which end at the edge, while trk ends
+  only when the controller's line arrives.
+- Fix: clkgen captures smp, delayed a gap, in a flop at the gated clock's rise. It opens az at that
+  edge, rst a gap later, trkp two gaps later, and closes hold three gaps later through a second flop
+  on ck_d3; trk delayed one and two gaps holds each line until its own time. c2r's window is skewed
+  0.7..1.5 ns later in every cycle, so that `as`, which opens with rst, opens ahead of it in
+  cycle 1.
+- Shown fixed: clk_phases prints hazards = 0 at tt, ss_cold and ff_hot with the lines 0, 3 and 5 ns
+  late; c2r is 2.07 / 3.34 / 1.54 ns wide in cycle 1 against 2.06 / 3.26 / 1.43 ns in cycle 2
+  (signoff sim, 2026-12-25). track_flip at ss_cold still reads its track output at -1612 mV with
+  az closed all through track, so its railed output is not this fault (F27 stays open).
+
+## F38: the opamp's clock-high loop (ota)
+
+- Seen: ota_loop judged only the accumulate phase. In the clock-high phase (as and ax low, hold
+  closed, the CMFB in c1: the flip and every division) the differential loop had 53.7 / 56.2 /
+  47.9 deg and 6.1 / 6.3 / 6.6 dB of gain margin at tt / ss_cold / ff_hot, crossing at 169 / 130 /
+  195 MHz (extracted network, signoff sim, 2026-12-25), against 70.1 / 71.8 / 63.5 deg in the
+  accumulate phase.
+- Cause: C2 is off the summing nodes in every clock-high half, so the feedback factor is about
+  1.45 times the accumulate phase's. The loop gain is the same curve lifted by about 3 dB, and
+  Cc 0.35 pF, sized on the accumulate phase alone, left that crossover among the poles at
+  0.3..1 GHz.
+- Fix: Cc 0.5 pF and Rz 2.0 kohm. ota_loop measures both phases in one deck, and the project row
+  pm_hold judges the clock-high one: 69.1 / 70.3 / 63.0 deg, with pm_deg 78.0 / 78.8 / 72.6 deg
+  and settle 10.3 / 15.3 / 7.5 ns (same date). The slew (100 V/us a side) and the accumulate
+  crossover (55 MHz at ss_cold) now sit below the plan's first budgets, which the settle figure
+  allows. The clock-high gain margin is 8.8..9.8 dB over the corners and crossings.
+
+## F39: C2's top swung into the summing node at every accumulation (cdn)
+
+- Seen: fifteen whole-circuit conversions at tt on the extracted network (the design review's E4,
+  2026-12-25) read codes 127 and 128 together narrower than one LSB, and a model of the sequence
+  reproduced them only with 0.5..1.75 mV added to every step's size.
+- Cause: C2's top sat at vcm in its reset and in the division and fell 0.55 V to the summing level
+  in every accumulation. Its node's parasitic, 16.7 / 18.8 fF (p / n) to nodes that do not move,
+  emptied into whichever summing node the decision chose, so the error followed the decision and
+  added to every step alike.
+- Fix: C2's top is held at vsum in its reset (c2r) and in the division (top), by plain nfets at
+  0.25 V, and floats from the fall until as or ax close, so it no longer swings. C2's bottom is
+  reset to vcm and returns to vcm in accumulation through a boosted nfet on each sign (two new
+  boosters, on as and ax, lifted from vcm), so no common-mode charge reaches the summing nodes.
+  C1's top went to vsum as well, which made both top switches plain nfets and freed the two
+  booster slots the new boosters took. In the layout the C2 top tracks now stand side by side
+  (c1tp c2tp c2tn c1tn), so neither lies beside the vss shield: each top node carries 21.1 /
+  20.9 fF besides its own plate, against about 3 fF apart before the reorder. The c2r boosters were
+  rebalanced for their smaller load (xbrn's Cb 6.4 um, was 7.6).
+- Shown fixed: step_settle's step_sign_error, the part of the size error of steps 6..8 that follows
+  the decision, is 0.011 / 0.027 / 0.028 mV at tt / ss_cold / ff_hot; the part that does not
+  follow it (the opamp's offset) is 0.04..0.13 mV; the first steps are -500.8 / +500.3 mV at tt
+  (signoff sim on the extracted network, with clkgen's phases and the controller's lines 3 ns late,
+  2026-12-25). The adc bench at tt reads 51, 102, 153, 204.
+
+## F40: the first division and the network's trim surplus (cdn, layout)
+
+- Seen: with cdn_ratio judging the first division against the charge C1 holds before it, the first
+  division is 0.17 / 0.13 / 0.21 % long at tt / ss_cold / ff_hot, while divisions 2 and 3 are
+  within 0.01 / 0.08 / 0.02 % (signoff sim on the extracted network, 2026-12-25). Inside the
+  converter (step_settle) divisions 2 and 3 are off by up to 0.32 / 0.74 / 0.23 %, and by more
+  after a step that lowers the residue than after one that raises it.
+- Cause, first division: C2's bottom node couples 1.24 / 1.39 fF (p / n) into C1's, which floats
+  while C2's bottom returns to vcm in every accumulation, and C1's bottom node is drawn 2.9 /
+  1.9 fF larger than C2's to make up for that (the layout's trim plate on the p side). Before the
+  first division C2's bottom does not move, so the surplus alone weights the first share toward C1.
+  C1 and C2 leave that share at the same voltage, so every later weight carries the same factor:
+  for the codes it is a gain of the reference, not a ratio between weights. In a scratch copy of
+  the extracted netlist at tt, with the coupling taken out and the two nodes' totals made equal,
+  the first division came to 0.04 % and the next two to 0.08 and 0.16 % (before the c2r
+  rebalance). A 4 um column gap in place of 2.4 um cut the coupling only to 1.08 / 1.22 fF, so
+  most of it lies outside the array, in the device row and its stubs.
+- Cause, inside the converter: C1 floats while the outputs step in each accumulation, and its
+  bottom node couples 0.9 fF to CA's bottom and the output on its side. A step that lowers the
+  residue lowers C1's voltage and one that raises it raises it, which fits the sign of what
+  step_settle shows; the part common to both signs is not explained yet.
+- Tried: taking C2 to the reference in track, so that its bottom falls to vcm at the first c2r
+  while C1 floats as in every later division. The 2 ns c2r could not move C2 by 0.5 V: the first
+  division read 0.61 / 0.80 / 0.55 for 0.5 (cdn_ratio, tt / ss_cold / ff_hot). Reverted.
+- Open: the network is to be redrawn common-centroid; the redraw is to remove the coupling between
+  the two bottom nodes, the surplus with it, and C1's coupling to CA's bottom and the output. The
+  rows division_ratio (cdn) and division_in_converter stay pending until then.

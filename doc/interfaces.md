@@ -55,7 +55,7 @@ In power-down (pd high, pd_b low) every block draws no current from vdda: gates 
 | clkgen | clk pd trk conv cal smp t0 t1 t2 t3 t4 q q_b bias_ok az az_b rst rst_b trkp trkp_b sh sh_b tc1 tc1_b top top_b c2r c2r_b as as_b ax ax_b hold hold_b c1 c1_b c2 c2_b strobe calp calp_b tp0 tp1 tp2 tp3 tp4 tp0_b tp1_b tp2_b tp3_b tp4_b sgn rdy pd_a pd_a_b vdda vss |
 
 `cdn` adds `rst` to the plan's list: the summing-node reset opens before the input switches
-(bottom-plate sampling), so it needs its own line; and `tc1`: C1's top sits at vcm in track while
+(bottom-plate sampling), so it needs its own line; and `tc1`: C1's top sits at vsum in track while
 C2's top is on the summing node, so the two tops need separate lines; and `c2r` (failure F10). clkgen's `trkp` is the buffered track phase
 that reaches cdn's `trk` port, `calp`/`tpN` the buffered cal and trim lines to the preamp, `pd_a`
 the buffered power-down to the analog blocks.
@@ -94,13 +94,13 @@ held state and made the comparator keep its last decision against 5 mV of the ot
 | az | trk, opening at the rising edge that ends the sampling cycle: the opamp's auto-zero |
 | rst | trk, closing a gap after trk rises and opening a gap after az: the sampling instant |
 | trkp | trk, closing a gap after trk rises and opening a gap after rst: input switches, C1 to the reference |
-| c2r | in conversion from H's start + gap to + 2 gaps, both edges skewed 0.7..1.5 ns later (so that as opens first in cycle 1), never with as or ax: C2's bottom and top to vcm, so C2 starts each division empty |
-| tc1 | trk, and top: C1's top to vcm |
-| top | in conversion from H's start + 3 gaps to clk's fall: C2's top to vcm |
+| c2r | in conversion from H's start + gap to + 2 gaps, both edges skewed 0.7..1.5 ns later (so that as opens first in cycle 1), never with as or ax: C2's bottom to vcm and its top to vsum, so C2 starts each division with equal charge on both sides |
+| tc1 | trk, and top: C1's top to vsum |
+| top | in conversion from H's start + 3 gaps to clk's fall: C2's top to vsum, so that it does not swing when it joins a summing node |
 | sh | in conversion from H's start + 4 gaps to clk's fall + gap: C1 and C2 bottoms joined |
 | strobe | clk low, whenever not in power-down (latch evaluates at clk's fall, resets in H) |
 | sgn | latch q captured at clk's fall + about 5 ns, held for the cycle |
-| as / ax | trk (as: C2 empty), and in conversion from clk's fall + 5 ns to clk's rise - gap, by sgn |
+| as / ax | trk (as: C2 on the summing node), and in conversion from clk's fall + 5 gaps to clk's rise, by sgn: C2's top to a summing node and its bottom back to vcm through a boosted switch |
 | hold | conv, closing a gap after trkp opens (three gaps after the edge that ends sampling) and opening as conv falls |
 | c1 / c2 | SC CMFB phases: c1 in H (Cr to vcm and to the servo's vrr), c2 in L (Cr across the outputs and ctrl), non-overlapping, running whenever not in power-down |
 | calp | cal or trk: the preamp's inputs rest on vcm, and its boosters recharge, in every track phase |
@@ -142,7 +142,7 @@ row's unit. A deck has no `.lib`, no seed and no `.temp`. You run one with
 | adc | the analog top and the controller (d_cosim, built by `make cosim`); pd released at 200 ns; the input steps through -600, -200, +200 and +600 mV at each `valid` | code_error_lsb against 51, 102, 153 and 204; wake_us from pd's fall to the first valid; power_mw over the third conversion (vdda and the reference, also apart as pvdda_mw and pref_mw); the trim code; vcm, vsum and the output CM at the first search trial; the preamp's boosted gate over its node in the first and fourth conversion |
 | adc_pd | the same, with +200 mV in; pd raised at 4.35 us (inside a conversion) and released at 6.35 us | current_ua from vdda, vrefp and vrefn in the second microsecond of power-down; the first code and the first code after the re-wake (pd_mid_error_lsb) |
 | track_flip | the same; an 8 mV shift of one opamp load (ngspice `alter` of delvto) sets the track-state output, and the first conversion samples +-1 mV of the other sign | wrong_decisions, and the track output, r0 and the preamp's output at the strobe of each run |
-| step_settle | the analog top with the controller's lines played by the bench (trim code 16; cal high 200 ns in track) | settle_ns, the worst of the flip, division 1 and the first accumulation of each sign, each to LSB/4; the signed steps; the division ratio |
+| step_settle | the analog top with the controller's lines played by the bench, 3 ns after the edge (trim code 16); 1.2 us of track, then two conversions, +200 and -200 mV | settle_ns, the worst of the flip, division 1 and the first accumulation of each sign, each to LSB/4 of a held value (r0 at the strobe, r(k) 25 ns into the next cycle, C2 5 ns after its top opens); division_in_converter_pct, the worst ratio error of divisions 1..3 of both conversions, the first against C1's charge before it; step_sign_error_mv, the part of the size error of steps 6..8 that follows the decision (the mean of the two signs' errors), with the part that does not (half their difference) printed apart; reference_gain_pct |
 | ota_offset | opamp, network, preamp and the bias block; 0.6 us of track with the auto-zero closed, then two conversions of zero (inputs at vcm, real references), one with all eight accumulations straight and one with all crossed, 0.5 us of track between them | offset_mv: the mean of the two final residues over nine, in which the reference's part cancels and the offset's does not; reference_mv; the summing nodes' own difference; the track-state output and its CM |
 | ota_loop | opamp, network in accumulation, preamp and the bias block, AC on the track state's operating point (1 TH inductors break the loops at DC and give charge-held nodes their level) | pm_deg and ugf_mhz from Middlebrook's double injection, cm_pm_deg from a CM current injection, dc_gain_db |
 | ota_headroom | opamp, network, preamp and the bias block through a conversion of +0.99 V with the phases from bench sources | margin_mv, the least Vds - Vdsat of the telescopic stage and the nulling pair at the end of every half-cycle, with the device and time; margin_slew_mv with slewing included |
