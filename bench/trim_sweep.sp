@@ -65,7 +65,7 @@ xlat outp outn strobe q q_b vddl 0 latch
 
 .control
 set num_threads=1
-save v(outp) v(outn) i(vdd) v(inps) v(inns) v(inp) v(inn) v(xpre.gp) v(xpre.gn)
+save v(outp) v(outn) i(vdd) v(inps) v(inns) v(inp) v(inn) v(xpre.gp) v(xpre.gn) v(vcm)
 let swerr = 0
 let trips = vector(32)
 let gains = vector(32)
@@ -75,6 +75,9 @@ let vh = @vdd[dc]
 * carried from one transient to the next: made before the first, so they stay in the const plot
 let code = 0
 let est = 0
+let vcmv = 0
+let cmk = 0
+let cmtrips = vector(3)
 * Steps of at most 2 ns keep the run near its budget with the bias block in: at 1 ns every trip,
 * step and the gain came out the same to 0.1 uV (scratch runs at tt, 2026-12-24).
 * coarse run, code 0 (all bits low, as set above): -150 mV up to +50 mV and back
@@ -140,6 +143,38 @@ while code lt 32
   end
   let code = code + 1
 end
+
+* move the input common mode to vcm, then -10 and +10 mV about it, at code 16, the reset code
+meas tran vcm_op avg v(vcm) from=150n to=450n
+let vcmv = vcm_op
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
+alter vt4 dc = $&vh
+alter vt0b dc = $&vh
+alter vt1b dc = $&vh
+alter vt2b dc = $&vh
+alter vt3b dc = $&vh
+alter vt4b dc = 0
+let lo = trips[16] - 0.006
+alter vdo dc = $&lo
+while cmk lt 3
+  let cmi = vcmv + 0.01*(cmk gt 0)*(2*cmk - 3)
+  alter vc dc = $&cmi
+  tran 0.5n 450n 0 2n
+  let dif = v(outp) - v(outn)
+  let vdv = v(inps) - v(inns)
+  meas tran tu when dif=0 rise=1 from=150n
+  meas tran td when dif=0 fall=1 from=300n
+  meas tran vu find vdv at=$&tu
+  meas tran vdn find vdv at=$&td
+  let cmtrips[cmk] = (vu + vdn)/2
+  let cmk = cmk + 1
+end
+let cm_lo = abs(cmtrips[1] - cmtrips[0])
+let cm_hi = abs(cmtrips[2] - cmtrips[0])
+let trip_cm_move_mv = 1000*((cm_lo gt cm_hi)*cm_lo + (cm_lo le cm_hi)*cm_hi)
 * trip(c) = -Vtrim(c) = (c - 15.5) x step: rises with the code
 let mid = (trips[15] + trips[16])/2
 let up = abs(trips[31] - mid)
@@ -178,5 +213,6 @@ echo "out_cm_v = $&out_cm_v"
 echo "idd_ua = $&idd_ua"
 let swerr_uv = 1e6*swerr
 echo "switch_err_uv = $&swerr_uv"
+echo "trip_cm_move_mv = $&trip_cm_move_mv"
 .endc
 .end
