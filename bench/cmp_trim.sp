@@ -70,11 +70,10 @@ actrl [drdy dsgn dpd drstn dclk]
 about [dtrk dconv dcal dt0 dt1 dt2 dt3 dt4] [trk0 conv0 cal0 ct0 ct1 ct2 ct3 ct4] out_br
 .model out_br dac_bridge(out_low=0 out_high={vccd} t_rise=0.3n t_fall=0.3n)
 rtrk trk0 trk 200
-rconv conv0 conv 200
 rcal cal0 cal 200
 
 * trim lines: the controller's code, then the reset code 16 after the seventh decision
-bu u 0 v = max(0, min(1, v(cnt) - 6))
+bu u 0 v = max(0, min(1, 2 * v(cnt) - 12.5))
 bt0 t00 0 v = v(ct0) * (1 - v(u))
 bt1 t10 0 v = v(ct1) * (1 - v(u))
 bt2 t20 0 v = v(ct2) * (1 - v(u))
@@ -91,19 +90,24 @@ rt4 t40 t4 200
 * cycle the bench then moves the input one step against that decision and counts it (window wa,
 * until the rise); from ckd3's rise to the fall (window wh) the held copies follow. Every move
 * settles exponentially (4 ns) onto its target, so the windows come from clkgen's own lines and
-* add no breakpoints. The step halves every decision: 4 mV down to 62.5 uV at the trimmed code
+* add no breakpoints. conv reaches wa through a copy taken in wh (en): conv itself changes at the
+* rise, while ck is still rising, and gave wa a glitch that moved the input by 4 % of a step.
+* s and the code limits saturate, so that the trapezoidal rule's ringing on sgn (15 mV for tens of
+* nanoseconds after it switches) and the counters' residue move no step. The step halves every decision: 4 mV down to 62.5 uV at the trimmed code
 * (vdt, reach 8 mV), then 16 mV down to 62.5 uV at code 16 (vdu, reach 32 mV).
-bwa wa 0 v = v(conv) / {vccd} * (1 - v(ck) / {vdd}) * (1 - v(ckd3) / {vdd})
+ben 0 en i = 0.25m * v(wh) * (v(conv0) / {vccd} - v(en))
+bwa wa 0 v = v(en) * (1 - v(ck) / {vdd}) * (1 - v(ckd3) / {vdd})
 bwh wh 0 v = v(ck) / {vdd} * v(ckd3) / {vdd}
-bsg s 0 v = 2 * v(sgn) / {vdd} - 1
+bsg s 0 v = max(-1, min(1, 4 * v(sgn) / {vdd} - 2))
 bcn 0 cnt i = 0.25m * v(wa) * (v(cnth) + 1 - v(cnt))
 bch 0 cnth i = 0.25m * v(wh) * (v(cnt) - v(cnth))
 bst step 0 v = v(cnth) < 6.5 ? 4m * pow(0.5, floor(v(cnth) + 0.5)) : 16m * pow(0.5, floor(v(cnth) + 0.5) - 7)
-buh uh 0 v = max(0, min(1, v(cnth) - 6))
+buh uh 0 v = v(cnth) > 6.5 ? 1 : 0
 bvt 0 vdt i = 0.25m * v(wa) * (1 - v(uh)) * (v(vdth) - v(step) * v(s) - v(vdt))
 bvth 0 vdth i = 0.25m * v(wh) * (v(vdt) - v(vdth))
 bvu 0 vdu i = 0.25m * v(wa) * v(uh) * (v(vduh) - v(step) * v(s) - v(vdu))
 bvuh 0 vduh i = 0.25m * v(wh) * (v(vdu) - v(vduh))
+cen en 0 1p
 ccn cnt 0 1p
 cch cnth 0 1p
 cvt vdt 0 1p
@@ -120,7 +124,7 @@ bvp inps 0 v = v(vcm) + 0.5 * (v(vdt) * (1 - v(u)) + v(vdu) * v(u))
 bvn inns 0 v = v(vcm) - 0.5 * (v(vdt) * (1 - v(u)) + v(vdu) * v(u))
 xrop inps inp 0 sky130_fd_pr__res_high_po w=1.41 l=8.7
 xron inns inn 0 sky130_fd_pr__res_high_po w=1.41 l=8.7
-.ic v(vdt)=0 v(vdth)=0 v(vdu)=0 v(vduh)=0 v(cnt)=0 v(cnth)=0
+.ic v(en)=0 v(vdt)=0 v(vdth)=0 v(vdu)=0 v(vduh)=0 v(cnt)=0 v(cnth)=0
 
 .control
 set num_threads=1
