@@ -67,7 +67,7 @@ btrim trim 0 v = v(mt0) + 2*v(mt1) + 4*v(mt2) + 8*v(mt3) + 16*v(mt4)
 set num_threads=1
 save v(pd) v(cal) v(conv) v(mvalid) v(code) v(trim) i(vdd) v(vdda) v(xadc.vcm) v(xadc.vsum)
 + v(xadc.outp) v(xadc.outn) v(xadc.sump) v(xadc.sumn) i(vrp) i(vrn) v(xadc.xpre.gsp)
-tran 0.2n 7u 0 0.2n
+tran 0.2n 6.4u 0 0.2n
 meas tran tpd when v(pd)=0.81 fall=1
 meas tran tv1 when v(mvalid)=0.5 rise=1
 meas tran tv2 when v(mvalid)=0.5 rise=2

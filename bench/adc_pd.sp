@@ -57,7 +57,7 @@ bcode code 0 v = v(m0) + 2*v(m1) + 4*v(m2) + 8*v(m3) + 16*v(m4) + 32*v(m5) + 64*
 .control
 set num_threads=1
 save i(vdd) i(vrp) i(vrn) v(pd) v(mvalid) v(code)
-tran 0.5n 10u 0 0.5n
+tran 0.5n 9.6u 0 0.5n
 
 * current from vdda, vrefp and vrefn in the second microsecond of power-down
 meas tran idd avg i(vdd) from=5.35u to=6.35u

@@ -37,8 +37,8 @@ pair("ax",[f"pulse(0 {V} {t0+55}n {tr}n {tr}n {wa}n 100n 7)"],[f"pulse({V} 0 {t0
 pair("as",[f"pwl(0 0 {ti}n 0 {ti+tr}n {V} {tr0}n {V} {tr0+tr}n 0)", f"pulse(0 {V} {t0+755}n {tr}n {tr}n {wa}n 100n 1)"],
           [f"pwl(0 {V} {ti}n {V} {ti+tr}n 0 {tr0}n 0 {tr0+tr}n {V})", f"pulse({V} 0 {t0+755}n {tr}n {tr}n {wa}n 100n 1)", f"dc {NV}"],
      "as: C2 empty in track; straight accumulation 8 (r7 < 0)")
-pair("c1",[f"pulse(0 {V} {g}n {tr}n {tr}n {w}n 100n)"],[f"pulse({V} 0 {g}n {tr}n {tr}n {w}n 100n)"],
-     "c1: CMFB phase 1, clk high less a gap at its start")
-pair("c2",[f"pulse(0 {V} {50+g}n {tr}n {tr}n {w}n 100n)"],[f"pulse({V} 0 {50+g}n {tr}n {tr}n {w}n 100n)"],
-     "c2: CMFB phase 2, clk low less a gap at its start")
+pair("c1",[f"pulse(0 {V} {2*g}n {tr}n {tr}n {w}n 100n)"],[f"pulse({V} 0 {2*g}n {tr}n {tr}n {w}n 100n)"],
+     "c1: CMFB phase 1, clk high less a gap at its start, a gap late")
+pair("c2",[f"pulse(0 {V} {50+2*g}n {tr}n {tr}n {w}n 100n)"],[f"pulse({V} 0 {50+2*g}n {tr}n {tr}n {w}n 100n)"],
+     "c2: CMFB phase 2, clk low less a gap at its start, a gap late")
 print("\n".join(L))

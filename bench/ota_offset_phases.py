@@ -4,6 +4,7 @@
 import sys
 
 GAP = 2.0
+SKEW = 1.0
 EDGE = 0.3
 PERIOD = 100
 TRACK_END = 600
@@ -46,8 +47,8 @@ def main():
     line(lines, "hold", [(s + 3 * GAP, s + conversion_length) for s in starts],
          "hold: closes three gaps after the edge, opens as the conversion ends")
     rises = [s + k * PERIOD for s in starts for k in range(CYCLES)]
-    line(lines, "c2r", [(r + GAP, r + 2 * GAP - EDGE) for r in rises],
-         "c2r: C2's bottom to vcm, from the edge + g to + 2g")
+    line(lines, "c2r", [(r + GAP + SKEW, r + 2 * GAP + SKEW - EDGE) for r in rises],
+         "c2r: C2 reset, from the edge + g to + 2g, skewed as clkgen skews it so that as opens first")
     line(lines, "top", [(r + 3 * GAP, r + half - EDGE) for r in rises],
          "top: C2's top to vsum, from the edge + 3g to the clock's fall")
     line(lines, "sh", [(r + 4 * GAP, r + half + GAP) for r in rises],
@@ -55,20 +56,26 @@ def main():
     line(lines, "tc1", sorted(trk + [(r + 3 * GAP, r + half - EDGE) for r in rises]),
          "tc1 = trk or top")
 
-    # accumulations: conversion A all straight, conversion B all crossed; C2 empty (as) in track
+    # accumulations: crossed and straight by turns, A starting crossed and B straight, so that the
+    # residue stays within 0.5 V as in a conversion and the steps' part cancels between A and B;
+    # C2 on the summing node (as) in track
     accumulate = [[(s + k * PERIOD + half + 5, s + (k + 1) * PERIOD - GAP - EDGE)
                    for k in range(ACCUMULATIONS)] for s in starts]
-    line(lines, "as", sorted(rst + accumulate[0]),
-         "as: C2 empty in track, then conversion A's eight straight accumulations")
-    line(lines, "ax", accumulate[1], "ax: conversion B's eight crossed accumulations")
+    straight = [span for n, steps in enumerate(accumulate) for k, span in enumerate(steps)
+                if (k + n) % 2 == 1]
+    crossed = [span for n, steps in enumerate(accumulate) for k, span in enumerate(steps)
+               if (k + n) % 2 == 0]
+    line(lines, "as", sorted(rst + straight),
+         "as: C2 on the summing node in track, then the straight accumulations")
+    line(lines, "ax", crossed, "ax: the crossed accumulations, A's 1, 3, 5, 7 and B's 2, 4, 6, 8")
 
     # CMFB: both phases run throughout
     end = starts[1] + conversion_length + PERIOD
     cycles = range(int(end // PERIOD))
-    line(lines, "c1", [(k * PERIOD + GAP, (k + 1) * PERIOD - half - EDGE) for k in cycles],
-         "c1: CMFB phase 1, clock high less a gap")
-    line(lines, "c2", [(k * PERIOD + half + GAP, (k + 1) * PERIOD - EDGE) for k in cycles],
-         "c2: CMFB phase 2, clock low less a gap")
+    line(lines, "c1", [(k * PERIOD + 2 * GAP, (k + 1) * PERIOD - half + GAP - EDGE) for k in cycles],
+         "c1: CMFB phase 1, the clock's high phase less a gap, a gap late")
+    line(lines, "c2", [(k * PERIOD + half + 2 * GAP, (k + 1) * PERIOD + GAP - EDGE) for k in cycles],
+         "c2: CMFB phase 2, the clock's low phase less a gap, a gap late")
 
     sys.stdout.write("\n".join(lines) + "\n")
 

@@ -121,11 +121,13 @@ xas2 rsti asa asn vdda vss clkgen_nor2
 xas3 asn asi vdda vss clkgen_inv
 xasd asi as as_b vdda vss clkgen_drv
 
-* ---- SC CMFB phases: c1 = ck and ck_d1, c2 = not ck and not ck_d1 (not pd: ck is low) -----------
-xca1 ckd1 ck c1n vdda vss clkgen_nand2
+* ---- SC CMFB phases: c1 = ck_d1 and ck_d2, c2 = not ck_d1 and not ck_d2 (not pd: ck is low) ----
+* A gap late, so that c2's switches, which kick the outputs as they open, open after az has held the
+* null at the edge that ends track, not with it (failure F44)
+xca1 ckd2 ckd1 c1n vdda vss clkgen_nand2
 xca2 c1n c1i vdda vss clkgen_inv
 xc1d c1i c1 c1_b vdda vss clkgen_drv
-xcb1 ck ckd1 c2o vdda vss clkgen_nor2
+xcb1 ckd1 ckd2 c2o vdda vss clkgen_nor2
 xcb2 c2o pdb c2n vdda vss clkgen_nand2
 xcb3 c2n c2i vdda vss clkgen_inv
 xc2d c2i c2 c2_b vdda vss clkgen_drv

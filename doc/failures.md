@@ -578,3 +578,54 @@ extracted layout.
 - Open: the network is to be redrawn common-centroid; the redraw is to remove the coupling between
   the two bottom nodes, the surplus with it, and C1's coupling to CA's bottom and the output. The
   rows division_ratio (cdn) and division_in_converter stay pending until then.
+
+## F41: ota_offset read the opamp's gain at a 1 V residue as offset (ota_offset)
+
+- Seen: after C2's top moved to vsum (F39), ota_offset read up to 0.695 mV at ss_cold (seed 6;
+  9 of 40 draws over 0.25 mV), against 0.143 mV before (signoff sim, 2026-12-25). Its nominal run at
+  ss_cold summed the eight steps to 981.3 mV where 996.1 mV was due, and in seed 6 every step after
+  the residue passed about 0.75 V came out about 1.7 mV short. The network before F39, in the same
+  bench with the same opamp and clkgen, summed 1001.1 mV.
+- Cause: the bench's conversion A was all straight and B all crossed, so the residue climbed to
+  +-1 V and stayed there, the outputs 0.25 and 1.35 V at a 1.62 V supply. At that swing the opamp
+  loses gain, unequally in the two signs, and the loss read as offset. With C2's top held at vsum
+  the summing nodes' common mode no longer climbs step by step (0.235..0.262 V against 0.246..0.304
+  V before), which left less headroom at that swing. In a conversion the residue stays within
+  0.5 V after the first step.
+- Fix: the bench's accumulations are crossed and straight by turns, A starting crossed and B
+  straight, so the residue stays within 0.5 V and the steps' part still cancels between A and B.
+  Both references at vcm, the plan's first form of this bench, cannot be used: the reference
+  switches' classes do not conduct at 0.8 V at ss_cold.
+- Shown: ota_offset over 20 seeds reads at most 0.235 mV at ss_cold and 0.171 mV at ff_hot
+  (signoff sim, 2026-12-25). The steps' loss at a residue above about 0.75 V stays open.
+
+## F42: cmp_trim's controller was never reset (cmp_trim)
+
+- Seen: in the first cut of the comparator bench without the opamp, the controller held trim code 0
+  through the wake, and at ss_cold the search ended on another code.
+- Cause: the bench released rstn before the clock's first edge. The co-simulated model starts with
+  every register at zero, and its asynchronous reset never saw a falling edge, so it skipped its
+  power-down synchroniser.
+- Fix: rstn is held low through the first clock edge (released at 30 ns). A bench that releases the
+  reset before the first edge meets the same hazard.
+
+## F43: cmp_trim's bisection steps off by up to 4 % (cmp_trim)
+
+- Seen: the two bisections at the same trim code differed by up to 107 uV.
+- Cause: the step window read conv straight from the controller, so it opened briefly at each
+  conversion's start; the sign read from sgn carried the trapezoidal rule's ringing (+-15 mV for
+  tens of ns after each switch), and a linear limit let steps leak.
+- Fix: conv is copied while the clock is high, and the sign and the limits saturate. The two
+  bisections now agree within 2 uV in 18 runs (signoff sim and runs by hand, 2026-12-25).
+
+## F44: the auto-zero held the CMFB's kick (clkgen)
+
+- Seen: with clkgen's end of track from the rising edge (F37), ota_offset read up to 0.320 mV at
+  ff_hot (seed 16; x, the summing nodes' own difference, 0.19 mV), against 0.070 mV with the auto-zero
+  opening at the fall as before (same bench, same network, signoff sim, 2026-12-25).
+- Cause: the CMFB's c2 switches, which join Cr across the outputs, opened at the same rising edge
+  as az. Their mismatched charge kicked the outputs just as the nulling gates were let go, so the
+  stored null took part of the kick. With the bench's c2 held 1.5 ns past that edge, the worst of
+  20 seeds at ff_hot was 0.137 mV.
+- Fix: both CMFB phases run a gap late (c1 = ck_d1 and ck_d2, c2 = not ck_d1 and not ck_d2), so c2
+  opens a gap after az; the benches that play the phases follow.

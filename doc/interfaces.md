@@ -102,7 +102,7 @@ held state and made the comparator keep its last decision against 5 mV of the ot
 | sgn | latch q captured at clk's fall + about 5 ns, held for the cycle |
 | as / ax | trk (as: C2 on the summing node), and in conversion from clk's fall + 5 gaps to clk's rise, by sgn: C2's top to a summing node and its bottom back to vcm through a boosted switch |
 | hold | conv, closing a gap after trkp opens (three gaps after the edge that ends sampling) and opening as conv falls |
-| c1 / c2 | SC CMFB phases: c1 in H (Cr to vcm and to the servo's vrr), c2 in L (Cr across the outputs and ctrl), non-overlapping, running whenever not in power-down |
+| c1 / c2 | SC CMFB phases, each a gap late: c1 from H's start + 2 gaps to clk's fall + gap (Cr to vcm and to the servo's vrr), c2 from clk's fall + 2 gaps to the next H's start + gap (Cr across the outputs and ctrl), non-overlapping, running whenever not in power-down; c2 opens after az at the edge that ends track (F44) |
 | calp | cal or trk: the preamp's inputs rest on vcm, and its boosters recharge, in every track phase |
 
 The controller sets trk, conv, cal, smp and t at the rising edge; conversion: cycle 0 trk and smp,
@@ -143,13 +143,13 @@ row's unit. A deck has no `.lib`, no seed and no `.temp`. You run one with
 | adc_pd | the same, with +200 mV in; pd raised at 4.35 us (inside a conversion) and released at 6.35 us | current_ua from vdda, vrefp and vrefn in the second microsecond of power-down; the first code and the first code after the re-wake (pd_mid_error_lsb) |
 | track_flip | the same; an 8 mV shift of one opamp load (ngspice `alter` of delvto) sets the track-state output, and the first conversion samples +-1 mV of the other sign | wrong_decisions, and the track output, r0 and the preamp's output at the strobe of each run |
 | step_settle | the analog top with the controller's lines played by the bench, 3 ns after the edge (trim code 16); 1.2 us of track, then two conversions, +200 and -200 mV | settle_ns, the worst of the flip, division 1 and the first accumulation of each sign, each to LSB/4 of a held value (r0 at the strobe, r(k) 25 ns into the next cycle, C2 5 ns after its top opens); division_in_converter_pct, the worst ratio error of divisions 1..3 of both conversions, the first against C1's charge before it; step_sign_error_mv, the part of the size error of steps 6..8 that follows the decision (the mean of the two signs' errors), with the part that does not (half their difference) printed apart; reference_gain_pct |
-| ota_offset | opamp, network, preamp and the bias block; 0.6 us of track with the auto-zero closed, then two conversions of zero (inputs at vcm, real references), one with all eight accumulations straight and one with all crossed, 0.5 us of track between them | offset_mv: the mean of the two final residues over nine, in which the reference's part cancels and the offset's does not; reference_mv; the summing nodes' own difference; the track-state output and its CM |
+| ota_offset | opamp, network, preamp and the bias block; 0.6 us of track with the auto-zero closed, then two conversions of zero (inputs at vcm, real references) whose eight accumulations are crossed and straight by turns, A starting crossed and B straight, 0.5 us of track between them | offset_mv: the mean of the two final residues over nine, in which the steps' part cancels and the offset's does not; reference_mv, half their difference; the summing nodes' own difference; the track-state output and its CM |
 | ota_loop | opamp, network in accumulation, preamp and the bias block, AC on the track state's operating point (1 TH inductors break the loops at DC and give charge-held nodes their level) | pm_deg and ugf_mhz from Middlebrook's double injection, cm_pm_deg from a CM current injection, dc_gain_db |
 | ota_headroom | opamp, network, preamp and the bias block through a conversion of +0.99 V with the phases from bench sources | margin_mv, the least Vds - Vdsat of the telescopic stage and the nulling pair at the end of every half-cycle, with the device and time; margin_slew_mv with slewing included |
-| trim_sweep | preamp, latch and the bias block; each code is a short transient that starts in cal and ramps the input up and down | range_mv, step_mv, the untrimmed trip, the gain and the output CM at the trip |
+| trim_sweep | preamp, latch and the bias block; each code is a short transient that starts in cal and ramps the input up and down | range_mv, step_mv, the untrimmed trip, the gain and the output CM at the trip; trip_cm_move_mv, the trip's move at code 16 when the input CM goes 10 mV either side of vcm |
 | bias_start | bias with the real receivers and the network; pd release and a slow vdda ramp | start_us, vcm and vsum under the network's charge, the level of vdda at which bias_ok rises, the power-down currents |
 | switch_ron | each switch class as in the network, with its own booster, carrying 10 uA from a node held at a set level | ron_CLASS_max_ohm for each class |
-| cmp_trim | bias, preamp, latch, clkgen and the controller's search | offset_trimmed_mv and offset_untrimmed_mv |
+| cmp_trim | bias, preamp, latch, the strobe, capture, cal and trim cells of clkgen, and the controller's wake and search; the preamp's inputs at vcm through 2.2 kohm a side, for the opamp's output (the opamp is left out while trip_cm_move_mv stays under 0.1 mV) | offset_trimmed_mv and offset_untrimmed_mv, from bisections on the latch's decisions at the trimmed code and at code 16, and the trim code |
 | clk_phases | clkgen alone, its phase lines loaded with estimated capacitors; the controller's lines 0, 3 and 5 ns late in three sampling cycles | hazards: az, rst or as closing again after they open, and cycle-1 c2r windows under 90 % of cycle 2's; the opening times of az, rst, trkp and hold after the edge and c2r's width in cycles 1 and 2, for each delay |
 
 Notes that a reader of a deck would not expect:
