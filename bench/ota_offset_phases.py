@@ -6,6 +6,7 @@ import sys
 GAP = 2.0
 SKEW = 1.0
 EDGE = 0.3
+BOOST_START = 40
 PERIOD = 100
 TRACK_END = 600
 SECOND_TRACK = 500
@@ -29,16 +30,19 @@ def line(lines, name, spans, note):
 
 def main():
     lines = []
-    boost_start = 40
     half = PERIOD / 2
     conversion_length = CYCLES * PERIOD
     starts = [TRACK_END, TRACK_END + conversion_length + SECOND_TRACK]
-    track_starts = [0, TRACK_END + conversion_length]
 
-    # track: from the edge that ends it, auto-zero, reset, then inputs and references, a gap apart
+    # Start the first track at 40 ns, as clkgen starts it after a wake: rst and as are low in
+    # power-down, so the booster on as charges its Cb before it first closes. With as closed from
+    # time zero, C2's bottoms were left off vcm in conversion A's track.
+    track_starts = [BOOST_START, TRACK_END + conversion_length]
+
+    # track: auto-zero, reset, then inputs and references, a gap apart; each ends in that order
     az = [(t, s) for t, s in zip(track_starts, starts)]
-    rst = [(t + GAP if t else 0, s + GAP) for t, s in zip(track_starts, starts)]
-    trk = [(t + GAP if t else boost_start, s + 2 * GAP) for t, s in zip(track_starts, starts)]
+    rst = [(t + GAP, s + GAP) for t, s in zip(track_starts, starts)]
+    trk = [(t + GAP, s + 2 * GAP) for t, s in zip(track_starts, starts)]
     line(lines, "az", az, "az: auto-zero, opens at the edge that ends track")
     line(lines, "rst", rst, "rst: summing nodes at vsum, opens a gap after az")
     line(lines, "trk", trk, "trk: inputs and references, opens a gap after rst")
