@@ -596,8 +596,9 @@ extracted layout.
   straight, so the residue stays within 0.5 V and the steps' part still cancels between A and B.
   Both references at vcm, the plan's first form of this bench, cannot be used: the reference
   switches' classes do not conduct at 0.8 V at ss_cold.
-- Shown: ota_offset over 20 seeds reads at most 0.235 mV at ss_cold and 0.171 mV at ff_hot
-  (signoff sim, 2026-12-25). The steps' loss at a residue above about 0.75 V stays open.
+- Shown: with F44 and F45 as well, ota_offset over 20 seeds reads at most 0.132 mV at ss_cold and
+  0.151 mV at ff_hot (signoff sim, 2026-12-25). The steps' loss at a residue above about 0.75 V
+  stays open.
 
 ## F42: cmp_trim's controller was never reset (cmp_trim)
 
@@ -628,4 +629,18 @@ extracted layout.
   stored null took part of the kick. With the bench's c2 held 1.5 ns past that edge, the worst of
   20 seeds at ff_hot was 0.137 mV.
 - Fix: both CMFB phases run a gap late (c1 = ck_d1 and ck_d2, c2 = not ck_d1 and not ck_d2), so c2
-  opens a gap after az; the benches that play the phases follow.
+  opens a gap after az; the benches that play the phases follow. ota_offset's worst at ff_hot went
+  to 0.123 mV (signoff sim, 2026-12-25); at ss_cold a bench fault remained (F45).
+
+## F45: ota_offset's first track closed `as` at time zero (ota_offset)
+
+- Seen: ota_offset read 0.282 mV at ss_cold (seed 6), every seed with the same sign. The sum of
+  the two conversions' residues was -5.3 mV after the first step and did not grow with later
+  steps; C1n's and C2n's bottoms started A's first division 4.46 mV below B's.
+- Cause: the bench held rst and `as` closed from time zero, so the booster on `as` never charged its
+  Cb, and at the end of A's track C2n's bottom sat 10.7 mV off. The 1.7 ns c2r left C2n's top 30..40
+  mV from vsum at ss_cold, so most of that reached the first division. clkgen keeps rst and `as` low
+  in power-down and closes them a gap after trk.
+- Fix: the bench's first track starts at 40 ns (az at 40 ns, rst and trk at 42 ns), as after a wake.
+- Shown: ota_offset over 20 seeds reads at most 0.132 mV at ss_cold and 0.151 mV at ff_hot (signoff
+  sim, 2026-12-25).

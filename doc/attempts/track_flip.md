@@ -22,3 +22,13 @@ followers' headroom moved the figures at all, so the loop's range is not what li
 track output is read after the auto-zero switches and rst have opened, so their opening at
 ss_cold is the next suspect: a run that saves the outputs and the storage nodes around that edge
 at ss_cold would show it. The row stays a listed miss with its best figure.
+
+## After clkgen's new end of track
+
+clkgen now opens the auto-zero at the rising edge that ends track (F37), which the design review's
+G5 expected to remove the rail. track_flip at ss_cold still gives one wrong decision of two:
+-1612 mV in track and -155.3 mV for r0 in the shifted-down case, -65.0 and -0.98 mV in the other
+(signoff sim, 2026-12-25). A rerun of the shifted-down case with az saved shows az closed from
+430 ns until the edge while the output sits at -1611 mV, so the rail is the closed auto-zero loop's
+own state at ss_cold, not a drift after az opens. That run is the first step of a fourth attempt,
+not one.
