@@ -191,32 +191,52 @@ let tk = tb + 649.5e-9
 meas tran db7 find c2d at=$&tk
 let tk = tb + 749.5e-9
 meas tran db8 find c2d at=$&tk
-* Size errors in mV, |step| - |division|, for each step of A and of B. A charge that follows the
+* Size errors in mV, |step| - |division|, for steps 6..8 of A and of B. A charge that follows the
 * decision changes every step's size alike (f); an offset of the summing nodes moves r the same way
-* whatever the decision (o), which ota_offset judges. With the two signs of one step, f is their
-* mean and o half their difference. Two steps of one sign cannot be told apart: 10 mV, a miss.
+* whatever the decision (o), which ota_offset judges. A rising step's error is f + o and a falling
+* one's f - o, so f is the mean of the two signs' mean errors and o half their difference. Which
+* sign each step takes follows the untrimmed comparator's decisions; six steps of one sign cannot
+* be told apart: 10 mV, a miss.
 let pa6 = a6 - a5
 let pa7 = a7 - a6
 let pa8 = a8 - a7
 let pb6 = b6 - b5
 let pb7 = b7 - b6
 let pb8 = b8 - b7
-let step_sign_error_mv = 0
-foreach k 6 7 8
-  let pa = pa$k
-  let pb = pb$k
-  let ea = (abs(pa) - abs(da$k)) * 1e3
-  let eb = (abs(pb) - abs(db$k)) * 1e3
-  let f = (ea + eb) / 2
-  let o = (ea - eb) / 2 * pa / abs(pa)
-  if pa * pb > 0
-    echo "step_settle: step $k has one sign in both conversions"
-    let f = 10
+let epa6 = (abs(pa6) - abs(da6)) * 1e3
+let epa7 = (abs(pa7) - abs(da7)) * 1e3
+let epa8 = (abs(pa8) - abs(da8)) * 1e3
+let epb6 = (abs(pb6) - abs(db6)) * 1e3
+let epb7 = (abs(pb7) - abs(db7)) * 1e3
+let epb8 = (abs(pb8) - abs(db8)) * 1e3
+let rising = 0
+let falling = 0
+let sum_rising = 0
+let sum_falling = 0
+foreach step pa6 pa7 pa8 pb6 pb7 pb8
+  let p = $step
+  let e = e$step
+  if p > 0
+    let rising = rising + 1
+    let sum_rising = sum_rising + e
+  else
+    let falling = falling + 1
+    let sum_falling = sum_falling + e
   end
-  echo "step $k: error A $&ea mV, B $&eb mV, with the sign $&f mV, offset $&o mV"
-  if abs(f) > step_sign_error_mv
-    let step_sign_error_mv = abs(f)
+  echo "step $step: $&p V, size error $&e mV"
+end
+let step_sign_error_mv = 10
+let step_offset_mv = 0
+if rising > 0
+  if falling > 0
+    let mean_rising = sum_rising / rising
+    let mean_falling = sum_falling / falling
+    let step_sign_error_mv = abs(mean_rising + mean_falling) / 2
+    let step_offset_mv = (mean_rising - mean_falling) / 2
   end
+end
+if step_sign_error_mv > 9
+  echo "step_settle: steps 6..8 took one sign in both conversions"
 end
 let step_x_mv = (r1a - r0a) * 1e3
 let step_s_mv = (r1b - r0b) * 1e3
@@ -224,6 +244,6 @@ let step_s_mv = (r1b - r0b) * 1e3
 print settle_ns t_flip_ns t_div_ns t_acc_x_ns t_acc_s_ns step_x_mv step_s_mv r0a r0b
 print division_in_converter_pct e1a e2a e3a e1b e2b e3b reference_gain_pct c1_tracked c1_sampled
 print d1a d2a d3a d1b d2b d3b c1_sampled_b
-print step_sign_error_mv
+print step_sign_error_mv step_offset_mv rising falling
 .endc
 .end

@@ -34,48 +34,55 @@ loads. `signoff/cdn.toml` checks the drawn network on its own: DRC, LVS and its 
 
 Every figure below is from one run. CI's script (`bash .ci/run`, which calls `make test` and with it
 `signoff run` on each configuration) ran in a clean clone with an empty HOME on 2026-12-25,
-from 01:45 to 02:42 UTC, at commit 0af9957. signoff/cdn.toml ended SIGNOFF PASS and signoff/gaydiv.toml SIGNOFF
-OPEN: every failing item is on the pending list.
+@RUN@. Both configurations ended SIGNOFF OPEN: every failing item is on the pending list.
 
 | row | limit | value | corner | from |
 |---|---|---|---|---|
 | codes_tt: worst code error, -600/-200/+200/+600 mV | <= 1 LSB | 0 LSB (51, 102, 153, 204) | tt | extracted network |
-| codes: the same at every corner | <= 1 LSB | 1 LSB (ss_cold 51, 102, 153, 204; ff_hot 51, 101, 153, 203) | all | extracted network |
+| codes: the same at every corner | <= 1 LSB | 0 LSB (51, 102, 153, 204 at each) | all | extracted network |
 | wake: power-down release to first valid code | <= 5 us | 2.926 us | all | extracted network |
 | wake_stretch | <= 3 us (stretch) | 2.926 us | all | extracted network |
-| power at 1 MS/s (vdda and the reference) | <= 2.2 mW | 1.113 mW (ss_cold 0.665, ff_hot 1.745) | tt | extracted network |
-| pd_current: vdda, vrefp and vrefn in power-down | <= 2 uA | 0.460 uA | ff_hot | extracted network |
+| power at 1 MS/s (vdda and the reference) | <= 2.2 mW | 1.115 mW (ss_cold 0.664, ff_hot 1.747) | tt | extracted network |
+| pd_current: vdda, vrefp and vrefn in power-down | <= 2 uA | 0.477 uA | ff_hot | extracted network |
 | offset_trimmed, 20 seeds | <= 2 mV | **missed** at ff_hot: 3 of 20 above 2 mV, worst 2.69 mV; tt at most 1.19, ss_cold 1.06 | all | schematic |
-| offset_untrimmed, 20 seeds | reported | 0.05..7.66 mV | all | schematic |
+| offset_untrimmed, 20 seeds | reported | 0.06..7.56 mV | all | schematic |
 | trim_range | >= 30 mV | 33.59 mV | ss_cold (tt 42.13, ff_hot 49.01) | schematic |
 | trim_step (mean) | reported | 2.17 / 2.72 / 3.16 mV | ss_cold / tt / ff_hot | schematic |
-| phase_margin | >= 55 deg | 63.5 deg | ff_hot (tt 70.1, ss_cold 71.8) | extracted network |
-| cm_phase_margin | >= 55 deg | 94.2 deg | ss_cold (tt 97.6, ff_hot 96.8) | extracted network |
-| headroom: least Vds - Vdsat at the swing's extremes | >= 50 mV | 144.1 mV | ss_cold | extracted network |
-| settle: division and accumulation steps | <= 25 ns | 9.54 ns | ss_cold (tt 8.21, ff_hot 8.55) | extracted network |
+| phase_margin (accumulate phase) | >= 55 deg | 69.6 deg | ss_cold (tt 81.8, ff_hot 74.1) | extracted network |
+| cm_phase_margin | >= 55 deg | 91.6 deg | ss_cold (tt 97.2, ff_hot 96.0) | extracted network |
+| headroom: least Vds - Vdsat at the swing's extremes | >= 50 mV | 136.2 mV | ss_cold | extracted network |
+| settle: division and accumulation steps | <= 25 ns | 16.76 ns | ss_cold (tt 11.25, ff_hot 8.13) | extracted network |
 | bias_start | <= 2 us | 0.230 us | ss_cold (tt 0.145, ff_hot 0.105) | extracted network |
-| ota_offset (project): effective offset after auto-zero, 20 seeds | <= 0.25 mV | 0.189 mV | ff_hot (ss_cold 0.135) | extracted network |
+| ota_offset (project): effective offset after auto-zero, 20 seeds | <= 0.25 mV | 0.151 mV | ff_hot (ss_cold 0.132) | extracted network |
 | pd_mid (project): the code after a re-wake from power-down raised mid-conversion | <= 1 LSB | 0 LSB | all | extracted network |
+| pm_hold (project): phase margin in the clock-high phase | >= 55 deg | 63.0 deg | ff_hot (tt 69.2, ss_cold 70.3) | extracted network |
+| sampling_hazards (project): lines that close again at the end of track, short cycle-1 c2r | 0 | 0 | all | schematic (clkgen alone) |
+| step_sign_error (project): size error of steps 6..8 that follows the decision | <= 0.1 mV | @SSE@ | all | extracted network |
+| division_in_converter (project): divisions 1..3 inside the converter | <= 0.15 % | **missed**: @DIC@ | all | extracted network |
 | track_flip (project): first decision after a track output of the other sign | 0 wrong | **missed**: 1 wrong (three attempts, doc/attempts/track_flip.md) | ss_cold | extracted network |
-| stress (project): largest abs(Vgs), abs(Vgd), abs(Vds) of any MOS | <= 1.98 V | **missed**: 2.19 V (three attempts, doc/attempts/stress.md) | ff_hot | extracted network |
-| division_ratio (cdn alone) | <= 0.15 % | 0.095 % (tt 0.031, ss_cold 0.031) | ff_hot | extracted |
-| cdn.area_um2 | | 22920 um2 | | layout |
+| stress (project): largest abs(Vgs), abs(Vgd), abs(Vds) of any MOS | <= 1.98 V | **missed**: 2.185 V (three attempts, doc/attempts/stress.md) | ff_hot | extracted network |
+| division_ratio (cdn alone), the first division against C1's charge | <= 0.15 % | **missed**: 0.209 % (tt 0.173, ss_cold 0.133); divisions 2 and 3 within 0.08 % | ff_hot | extracted |
+| cdn.area_um2 | | 23228 um2 | | layout |
 | dnl, inl, missing_codes, enob, model_agreement | | not built: the model | | |
 | ctrl_bench, ctrl_reset, flow_* | | not built: the logic's benches and flow | | |
 
 "Extracted network" means the bench holds the network's extracted netlist and the other blocks'
-schematics; cmp_trim and trim_sweep hold no network.
+schematics; cmp_trim, trim_sweep and clk_phases hold no network.
 
 Other figures from the same run:
-- The opamp's output CM at the first search trial is 0.794 / 0.796 / 0.805 V at ss_cold / tt /
+- The opamp's output CM at the first search trial is 0.794 / 0.795 / 0.805 V at ss_cold / tt /
   ff_hot, against vcm 0.80 V. A servo on the CMFB's reference holds it (failure F22).
-- The preamp's boosted input gate over its node is 1.614 V in the first and 1.613 V in the fourth
+- The preamp's trip moves by 0.002 / 0.003 / 0.001 mV at tt / ss_cold / ff_hot when its input CM
+  moves 10 mV either side of vcm (trim_sweep's trip_cm_move_mv), so cmp_trim leaves the opamp out.
+- The preamp's boosted input gate over its node is 1.615 V in the first and 1.613 V in the fourth
   conversion at ff_hot, so the boosters recharge in every track phase.
-- The reference draws 5.0 uW at ff_hot (the vcm divider and C1's charge), printed apart as pref_mw.
-- The planted faults are caught: bias_startup_drain by bias_start, and cdn_trim_column (the
-  network's trim plate one column over) by the division ratio.
+- The first division carries the reference switches' charge as a gain of 0.19 / 0.14 / 0.25 % at
+  tt / ss_cold / ff_hot (step_settle's reference_gain_pct).
+- The planted fault bias_startup_drain is caught by bias_start. cdn_trim_column (the network's trim
+  plate one column over) cannot show its catch while division_ratio misses without it; it stands
+  in the pending list.
 - Switch on-resistance (switch_ron, on the schematic) and the corner crossings (doc/crossings.md,
-  runs of the earlier design) are the project's own figures.
+  runs of an earlier design) are the project's own figures.
 
 Rows not yet met, and parts not built yet, stand in `signoff/pending` with their reasons. CI prints
 that list at the end.
@@ -83,7 +90,7 @@ that list at the end.
 ## Commands
 
 - `make adc`: the whole circuit converting at the typical corner. It prints the four codes, the wake
-  time and the power, about 25 minutes on one core with the extracted network.
+  time and the power, about 10 minutes on one core with the extracted network.
 - `make layout`: the drawn network's GDS from `layout/cdn.tcl` (Magic), which `signoff/cdn.toml` checks.
 - `make stress`: the stress row's bench at ff_hot; `make script-tests`: the stress script's tests.
 - `make test`: the project's test command. It builds the controller for the co-simulation, runs

@@ -142,7 +142,7 @@ row's unit. A deck has no `.lib`, no seed and no `.temp`. You run one with
 | adc | the analog top and the controller (d_cosim, built by `make cosim`); pd released at 200 ns; the input steps through -600, -200, +200 and +600 mV at each `valid` | code_error_lsb against 51, 102, 153 and 204; wake_us from pd's fall to the first valid; power_mw over the third conversion (vdda and the reference, also apart as pvdda_mw and pref_mw); the trim code; vcm, vsum and the output CM at the first search trial; the preamp's boosted gate over its node in the first and fourth conversion |
 | adc_pd | the same, with +200 mV in; pd raised at 4.35 us (inside a conversion) and released at 6.35 us | current_ua from vdda, vrefp and vrefn in the second microsecond of power-down; the first code and the first code after the re-wake (pd_mid_error_lsb) |
 | track_flip | the same; an 8 mV shift of one opamp load (ngspice `alter` of delvto) sets the track-state output, and the first conversion samples +-1 mV of the other sign | wrong_decisions, and the track output, r0 and the preamp's output at the strobe of each run |
-| step_settle | the analog top with the controller's lines played by the bench, 3 ns after the edge (trim code 16); 1.2 us of track, then two conversions, +200 and -200 mV | settle_ns, the worst of the flip, division 1 and the first accumulation of each sign, each to LSB/4 of a held value (r0 at the strobe, r(k) 25 ns into the next cycle, C2 5 ns after its top opens); division_in_converter_pct, the worst ratio error of divisions 1..3 of both conversions, the first against C1's charge before it; step_sign_error_mv, the part of the size error of steps 6..8 that follows the decision (the mean of the two signs' errors), with the part that does not (half their difference) printed apart; reference_gain_pct |
+| step_settle | the analog top with the controller's lines played by the bench, 3 ns after the edge (trim code 16); 1.2 us of track, then two conversions, +200 and -200 mV | settle_ns, the worst of the flip, division 1 and the first accumulation of each sign, each to LSB/4 of a held value (r0 at the strobe, r(k) 25 ns into the next cycle, C2 5 ns after its top opens); division_in_converter_pct, the worst ratio error of divisions 1..3 of both conversions, the first against C1's charge before it; step_sign_error_mv, the part of the size error of steps 6..8 of both conversions that follows the decision (the mean of the rising and the falling steps' mean errors), with the part that does not (half their difference) printed apart as step_offset_mv; reference_gain_pct |
 | ota_offset | opamp, network, preamp and the bias block; 0.6 us of track with the auto-zero closed, then two conversions of zero (inputs at vcm, real references) whose eight accumulations are crossed and straight by turns, A starting crossed and B straight, 0.5 us of track between them | offset_mv: the mean of the two final residues over nine, in which the steps' part cancels and the offset's does not; reference_mv, half their difference; the summing nodes' own difference; the track-state output and its CM |
 | ota_loop | opamp, network in accumulation, preamp and the bias block, AC on the track state's operating point (1 TH inductors break the loops at DC and give charge-held nodes their level) | pm_deg and ugf_mhz from Middlebrook's double injection, cm_pm_deg from a CM current injection, dc_gain_db |
 | ota_headroom | opamp, network, preamp and the bias block through a conversion of +0.99 V with the phases from bench sources | margin_mv, the least Vds - Vdsat of the telescopic stage and the nulling pair at the end of every half-cycle, with the device and time; margin_slew_mv with slewing included |
