@@ -164,8 +164,8 @@ the issue that closes the corners, after the model's.
    * - A5
      - CI time over 30 minutes on 8 cores
      - serious
-     - open: clkgen's RC gaps cut cmp_trim to 3.6 minutes a run (F35), still above half of CI; the output CM now sits within 8 mV of vcm (F22), so a bench without the opamp is the next step
-     - doc/ci-time.md: 57 minutes, 369 CPU-minutes (CI's run, 0af9957)
+     - open: cmp_trim without the opamp and the network, about 30 s a run alone (E8)
+     - doc/ci-time.md: 47 minutes, about 248 CPU-minutes (CI's run, ce4414c); 57 minutes and 369 before
    * - E1
      - clkgen closes the auto-zero and the reset again at the edge that ends sampling; c2r loses its cycle-1 window
      - serious
@@ -175,7 +175,7 @@ the issue that closes the corners, after the model's.
      - the first division is not judged
      - serious
      - open: cdn_ratio and step_settle judge the first division against what C1 holds before it; it is 0.13..0.21 % long from the trim surplus that offsets the bottom nodes' coupling, and the outputs' coupling into C1 moves divisions 2 and 3 inside the converter (F40)
-     - rows division_ratio (cdn) and division_in_converter (project): 0.21 % and 0.74 % at their worst corners, pending
+     - rows division_ratio (cdn) and division_in_converter (project): 0.21 % and 0.79 % at their worst corners (CI's run, ce4414c), pending
    * - E3
      - bias_ok's supply trip follows the resistor corner
      - serious
@@ -185,7 +185,7 @@ the issue that closes the corners, after the model's.
      - the converter misses codes at mid-scale: every step carries an error that follows the decision
      - critical
      - C2's top held at vsum and its bottom returned to vcm, so the top no longer swings (F39)
-     - the project row step_sign_error (step_settle): 0.011 / 0.027 / 0.028 mV at tt / ss_cold / ff_hot
+     - the project row step_sign_error (step_settle): 0.028 / 0.023 / 0.034 mV at tt / ss_cold / ff_hot (CI's run, ce4414c)
    * - E5
      - stability shown in the accumulate phase only; the clock-high phase misses
      - serious
@@ -204,8 +204,8 @@ the issue that closes the corners, after the model's.
    * - E8
      - CI's time depends on the machine
      - serious
-     - cmp_trim without the opamp and the network; doc/ci-time.md counts CPU-minutes and the longest run
-     - doc/ci-time.md from CI's run on a clean clone
+     - open: cmp_trim without the opamp and the network (153 s to about 30 s a run alone, converged at reltol=1e-4); adc and adc_pd end at their last figure; doc/ci-time.md counts CPU-minutes and the longest run
+     - doc/ci-time.md from CI's run on a clean clone (ce4414c): about 248 CPU-minutes against 200, five benches over 10 minutes a run while sharing the cores
    * - E9
      - the stress row cannot tell an edge from a held overstress
      - minor
@@ -215,4 +215,4 @@ the issue that closes the corners, after the model's.
      - step_settle judges settling against its own value 1 ns before the next edge
      - minor
      - each accumulation is judged against the residue held 25 ns into the next cycle, each division against C2's voltage held after its top opens; r0 at the strobe, since the comparator's kick moves the outputs after the fall
-     - step_settle (settle): 11.3 / 16.9 / 8.0 ns at tt / ss_cold / ff_hot
+     - step_settle (settle): 11.2 / 16.8 / 8.1 ns at tt / ss_cold / ff_hot (CI's run, ce4414c)

@@ -546,10 +546,13 @@ extracted layout.
   20.9 fF besides its own plate, against about 3 fF apart before the reorder. The c2r boosters were
   rebalanced for their smaller load (xbrn's Cb 6.4 um, was 7.6).
 - Shown fixed: step_settle's step_sign_error, the part of the size error of steps 6..8 that follows
-  the decision, is 0.011 / 0.027 / 0.028 mV at tt / ss_cold / ff_hot; the part that does not
-  follow it (the opamp's offset) is 0.04..0.13 mV; the first steps are -500.8 / +500.3 mV at tt
-  (signoff sim on the extracted network, with clkgen's phases and the controller's lines 3 ns late,
-  2026-12-25). The adc bench at tt reads 51, 102, 153, 204.
+  the decision, is 0.028 / 0.023 / 0.034 mV at tt / ss_cold / ff_hot, and the part that does not
+  follow it (the opamp's offset) 0.045 / 0.042 / 0.104 mV (CI's run on a clean clone, ce4414c,
+  extracted network, clkgen's phases, the controller's lines 3 ns late). adc reads 51, 102, 153,
+  204 at every corner in the same run. The first cut of the row paired each step of one conversion
+  with the same step of the other and missed when both took one sign; at ss_cold the untrimmed
+  comparator decided so in CI's first run, so the row now takes the rising and the falling steps'
+  mean errors over all six steps.
 
 ## F40: the first division and the network's trim surplus (cdn, layout)
 
