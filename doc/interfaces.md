@@ -76,7 +76,7 @@ the buffered power-down to the analog blocks.
 | block | levels |
 |---|---|
 | preamp in | the opamp's outputs, 0.30..1.30 V, CM 0.80 V; in track and in cal both gates rest on vcm |
-| preamp out | to the latch, CM at the trip 1.12 V (ss_cold), 1.32 V (tt), 1.54 V (ff_hot); gain 13..15 |
+| preamp out | to the latch, CM at the trip 1.12 V (ss_cold), 1.32 V (tt), 1.54 V (ff_hot); gain at the trip 12.8 / 13.3 / 5.38 at ss_cold / tt / ff_hot (trim_sweep, signoff sim, 2026-12-25; ff_hot's is under the plan's 10 and listed as preamp-gain-ff-hot) |
 | ib_pre, ib_trim | 10 uA each, mirrored into the 20 uA tail and scaled to the DAC unit (about 0.32 uA) |
 | latch | evaluates while strobe is high (clk low), resets while it is low; the SR latch holds the last decision on q and q_b until the next evaluation ends; q = 1 when inp > inn |
 
@@ -144,7 +144,7 @@ row's unit. A deck has no `.lib`, no seed and no `.temp`. You run one with
 | track_flip | the same; an 8 mV shift of one opamp load (ngspice `alter` of delvto) sets the track-state output, and the first conversion samples +-1 mV of the other sign | wrong_decisions, and the track output, r0 and the preamp's output at the strobe of each run |
 | step_settle | the analog top with the controller's lines played by the bench, 3 ns after the edge (trim code 16); 1.2 us of track, then two conversions, +200 and -200 mV | settle_ns, the worst of the flip, division 1 and the first accumulation of each sign, each to LSB/4 of a held value (r0 at the strobe, r(k) 25 ns into the next cycle, C2 5 ns after its top opens); division_in_converter_pct, the worst ratio error of divisions 1..3 of both conversions, the first against C1's charge before it; step_sign_error_mv, the part of the size error of steps 6..8 of both conversions that follows the decision (the mean of the rising and the falling steps' mean errors), with the part that does not (half their difference) printed apart as step_offset_mv; reference_gain_pct |
 | ota_offset | opamp, network, preamp and the bias block; 0.6 us of track with the auto-zero closed, then two conversions of zero (inputs at vcm, real references) whose eight accumulations are crossed and straight by turns, A starting crossed and B straight, 0.5 us of track between them | offset_mv: the mean of the two final residues over nine, in which the steps' part cancels and the offset's does not; reference_mv, half their difference; the summing nodes' own difference; the track-state output and its CM |
-| ota_loop | opamp, network in accumulation, preamp and the bias block, AC on the track state's operating point (1 TH inductors break the loops at DC and give charge-held nodes their level) | pm_deg and ugf_mhz from Middlebrook's double injection, cm_pm_deg from a CM current injection, dc_gain_db |
+| ota_loop | opamp, network in accumulation, preamp and the bias block, AC on the track state's operating point (1 TH inductors break the loops at DC and give charge-held nodes their level) | pm_deg and ugf_mhz from Middlebrook's double injection, cm_pm_deg from a CM current injection, dc_gain_db; the same in the clock-high configuration (as and ax low, hold closed, the CMFB in c1) as pm_hold_deg, ugf_hold_mhz, gain_margin_hold_db and cm_pm_hold_deg |
 | ota_headroom | opamp, network, preamp and the bias block through a conversion of +0.99 V with the phases from bench sources | margin_mv, the least Vds - Vdsat of the telescopic stage and the nulling pair at the end of every half-cycle, with the device and time; margin_slew_mv with slewing included |
 | trim_sweep | preamp, latch and the bias block; each code is a short transient that starts in cal and ramps the input up and down | range_mv, step_mv, the untrimmed trip, the gain and the output CM at the trip; trip_cm_move_mv, the trip's move at code 16 when the input CM goes 10 mV either side of vcm |
 | bias_start | bias with the real receivers and the network; pd release and a slow vdda ramp | start_us, vcm and vsum under the network's charge, the level of vdda at which bias_ok rises, the power-down currents |
