@@ -46,6 +46,7 @@ if tfall < 7.5u
   meas tran fall_vdda find v(vs) at=$&tfall
   let fell = 1
 end
+* the two differ by the hysteresis and by the comparator's lag on this ramp, both ways
 let hysteresis_mv = (rise_vdda - fall_vdda)*1e3
 
 * a false 'ok' below the range: the highest bias_ok over vdda 1.0..1.45 V on the way up

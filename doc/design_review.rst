@@ -9,8 +9,8 @@ Since the network was drawn, every bench that holds it simulates its extracted n
 only) with the other blocks as hand-written transistors, and the E rows' figures come from such
 runs (signoff sim, 2026-12-25, unless named otherwise); none comes from a model. "Open" means the
 fix is not in the landed design; the item then stands in ``signoff/pending``. E1, E2, E4, E5, E8
-and E10 are taken by the issue on missing codes and the converter's timing; E3, E6, E7 and E9 by
-the issue that closes the corners, after the model's.
+and E10 are taken by the issue on missing codes and the converter's timing, E3 by the issue on
+bias_ok's trip, and E6, E7 and E9 by the issue that closes the corners, after the model's.
 
 .. list-table::
    :header-rows: 1
@@ -139,8 +139,8 @@ the issue that closes the corners, after the model's.
    * - D12
      - a code flagged valid below the supply range
      - minor
-     - bias_ok waits for vdda: a supply detector holds it low below about 1.55 V
-     - bias_start's slow vdda ramp prints the trip: 1.538 / 1.562 / 1.547 V at tt / ss_cold / ff_hot
+     - bias_ok waits for vdda: a supply detector holds it low below about 1.57 V (E3)
+     - the project row bias_ok_trip (E3); adc at ss_cold with vdda and vccd at 1.55 V reads 51, 102, 152 and 204 (signoff sim, 2026-12-25)
    * - A1
      - a nulling pair has no headroom with its gates at 0.8 V
      - serious
@@ -179,8 +179,8 @@ the issue that closes the corners, after the model's.
    * - E3
      - bias_ok's supply trip follows the resistor corner
      - serious
-     - open, for the issue that closes the corners
-     - bias_start at the crossing ss, -40 C, res and cap low
+     - a comparator sets 0.514 of vdda against vmid, the reference's midpoint, so the trip is a ratio of resistors; a switched divider unit gives about 15 mV of hysteresis (F46)
+     - the project row bias_ok_trip (bias_trip, signoff/bias.toml): 1.572..1.585 V over 20 seeds at tt, ss_cold, ff_hot and ss, -40 C, res and cap low
    * - E4
      - the converter misses codes at mid-scale: every step carries an error that follows the decision
      - critical

@@ -35,7 +35,7 @@ cmp_trim's 60 runs fell from 213 to 40 CPU-minutes. The whole-circuit benches ar
 the time: their time follows the extracted network's 990 capacitors and clkgen's edges, which cost
 tens of points each while ngspice holds trtol at 1 with the controller's XSPICE devices. adc's
 0.2 ns step limit costs nothing measurable: without it, adc at tt gave the same figures in the same
-9.3 minutes (signoff sim, 2026-12-25, on this session's network with the clkgen before F37, run
+9.3 minutes (signoff sim, 2026-12-25, on the present network with the clkgen before F37, run
 side by side with the limit kept), so it stays. adc and adc_pd now end where their last figure
 is read (6.4 and 9.6 us). step_settle grew to two whole conversions after 1.2 us of track, which
 its division and step figures need.

@@ -6,7 +6,9 @@ extremes. Each block's shortest bench was run once at each crossing, outside CI,
 
     signoff sim signoff/crossings/crossings.toml BENCH --corner CROSSING --samples 0
 
-`signoff/crossings/crossings.toml` holds the four crossings and the project's benches, and no rows.
+`signoff/crossings/crossings.toml` holds the four crossings, the project's benches and one row,
+bias_ok_trip, which gives bias_trip its 20 seeds there (`signoff sim signoff/crossings/crossings.toml
+bias_trip`).
 The runs are from 2026-12-24, at the commit that adds this file. clkgen has no bench of its own, so
 step_settle, which runs it with the network, stands for it.
 
@@ -45,4 +47,6 @@ Three figures are worth noting:
   class. It is still half the settle row's limit.
 - The opamp's output CM in track is off vcm by 54..76 mV at every crossing, the same fault as at
   the sign-off corners (failure F22).
-- bias_ok rises at 1.504..1.586 V of vdda, inside the 1.62 V range minimum at every crossing.
+- bias_ok rose at 1.504..1.586 V of vdda in these runs of the former detector, whose trip followed
+  the resistor corner. The present detector is a ratio against the reference: bias_trip reads
+  1.573..1.583 V over the 20 seeds at the four crossings (signoff sim, 2026-12-25).

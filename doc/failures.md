@@ -1,8 +1,8 @@
 # Design failures
 
 One entry a failure: what was seen (figure, corner), the cause, the fix, and the run that showed
-it fixed. Every figure here comes from the schematic or a scratch deck of it; none is from the model or an
-extracted layout.
+it fixed. Every figure here comes from the schematic, from benches that hold the network's extracted
+netlist with the other blocks' schematics, or from a scratch deck of them; none is from the model.
 
 ## F1: reference gain error of 0.4% from the reference switches' channel charge (cdn)
 
@@ -647,3 +647,27 @@ extracted layout.
 - Fix: the bench's first track starts at 40 ns (az at 40 ns, rst and trk at 42 ns), as after a wake.
 - Shown: ota_offset over 20 seeds reads at most 0.132 mV at ss_cold and 0.151 mV at ff_hot (signoff
   sim, 2026-12-25).
+
+## F46: bias_ok's supply trip followed the resistor corner (bias)
+
+- Seen: bias_trip, a slow vdda ramp with pd low, read bias_ok's rise at 1.515..1.630 V over 20
+  seeds at each of tt, ss_cold, ff_hot and ss, -40 C, 1.62 V with res and cap low (signoff run
+  signoff/bias.toml, 2026-12-25). At that crossing every draw rose above 1.60 V and several above
+  1.62 V, where the controller never leaves WAKE.
+- Cause: the detector set 4/8.25 of vdda against an nfet's Vgs at a copy of the core's current,
+  which is a Vgs difference over res_high_po. Low resistors raise that current and the Vgs it
+  needs, and slow, cold transistors raise the threshold.
+- Fix: a comparator, an nfet pair at 0.8 V with a pfet mirror, sets 0.514 of vdda against vmid,
+  the midpoint of the reference's divider, so the trip is a ratio of resistors. A divider unit
+  shorted while bias_ok is high gives about 15 mV of hysteresis. Two slips came on the way. With
+  the divider switched at its bottom, sup rested at vdda in power-down, and the pair with sdet's
+  pull-down drew 53 uA at ff_hot; the switch went to the top, so the divider rests at vss. An
+  L = 0.15 top switch then leaked 0.3 uA in power-down at ff_hot; at L = 0.35 the block draws
+  0.086 uA there, as before (bias_start, signoff sim, 2026-12-25).
+- Shown: bias_ok_trip reads 1.572..1.585 V over the same 80 draws (signoff run signoff/bias.toml,
+  2026-12-25), and 1.573..1.583 V over 20 seeds at each crossing of doc/crossings.md. The rise
+  stays above 1.55 V, where adc at ss_cold with vdda and vccd at 1.55 V read 51, 102, 152 and 204
+  (signoff sim, 2026-12-25, with the former detector, which then let the converter wake). The
+  whole converter at ss, -40 C, 1.62 V with res and cap low (adc with the extracted network, seeds
+  1..7, signoff sim from a scratch configuration of that one corner, 2026-12-25) woke in 2.926 us
+  in every draw and read the four codes within 1 LSB.

@@ -38,9 +38,12 @@ that pin (pin voltage stays at or above 0.45 V at ss_cold) and mirrors from it.
 | ib_ota | 20 uA | ota |
 | ib_pre | 10 uA | preamp (tail) |
 | ib_trim | 10 uA | preamp (trim DAC reference) |
-| bias_ok | logic, high once the reference current is above about 70% of its final value and vdda is above about 1.55 V | clkgen, controller |
+| bias_ok | logic, high once the reference current is above about 70% of its final value and vdda is above about 1.58 V (1.572..1.585 V on a 0.1 V/us ramp over corners, crossings and seeds); low again about 15 mV under its rise | clkgen, controller |
 
 In power-down (pd high, pd_b low) every block draws no current from vdda: gates at their rails.
+
+bias_ok's supply level is a ratio against vmid, the midpoint of vrefp and vrefn, so it holds only
+while the reference is present. Keep pd high until vrefp and vrefn are at their levels.
 
 ## Ports (in order)
 
@@ -148,6 +151,7 @@ row's unit. A deck has no `.lib`, no seed and no `.temp`. You run one with
 | ota_headroom | opamp, network, preamp and the bias block through a conversion of +0.99 V with the phases from bench sources | margin_mv, the least Vds - Vdsat of the telescopic stage and the nulling pair at the end of every half-cycle, with the device and time; margin_slew_mv with slewing included |
 | trim_sweep | preamp, latch and the bias block; each code is a short transient that starts in cal and ramps the input up and down | range_mv, step_mv, the untrimmed trip, the gain and the output CM at the trip; trip_cm_move_mv, the trip's move at code 16 when the input CM goes 10 mV either side of vcm |
 | bias_start | bias with the real receivers and the network; pd release and a slow vdda ramp | start_us, vcm and vsum under the network's charge, the level of vdda at which bias_ok rises, the power-down currents |
+| bias_trip (signoff/bias.toml) | bias with the real receivers; pd low, vdda up to 1.40 V in 2 us, then 0.1 V/us up to 1.70 V and down to 1.45 V, then to the corner's supply | rise_vdda and fall_vdda, where bias_ok rises and falls; the highest bias_ok between 1.0 and 1.45 V (ok_low_v); bias_ok at the corner's supply (ok_at_vdd) |
 | switch_ron | each switch class as in the network, with its own booster, carrying 10 uA from a node held at a set level | ron_CLASS_max_ohm for each class |
 | cmp_trim | bias, preamp, latch, the strobe, capture, cal and trim cells of clkgen, and the controller's wake and search; the preamp's inputs at vcm through 2.2 kohm a side, for the opamp's output (the opamp is left out while trip_cm_move_mv stays under 0.1 mV) | offset_trimmed_mv and offset_untrimmed_mv, from bisections on the latch's decisions at the trimmed code and at code 16, and the trim code |
 | clk_phases | clkgen alone, its phase lines loaded with estimated capacitors; the controller's lines 0, 3 and 5 ns late in three sampling cycles | hazards: az, rst or as closing again after they open, and cycle-1 c2r windows under 90 % of cycle 2's; the opening times of az, rst, trkp and hold after the edge and c2r's width in cycles 1 and 2, for each delay |
