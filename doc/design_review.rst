@@ -182,9 +182,9 @@ bias_ok's trip, and E6, E7 and E9 by the issue that closes the corners, after th
      - a comparator sets 0.514 of vdda against vmid, the reference's midpoint, so the trip is a ratio of resistors; a switched divider unit gives about 15 mV of hysteresis (F46)
      - the project row bias_ok_trip (bias_trip, signoff/bias.toml): 1.572..1.585 V over 20 seeds at tt, ss_cold, ff_hot and ss, -40 C, res and cap low
    * - E4
-     - the converter misses codes at mid-scale: every step carries an error that follows the decision
+     - every step carries an error that follows the decision, which made codes at mid-scale miss
      - critical
-     - C2's top held at vsum and its bottom returned to vcm, so the top no longer swings (F39)
+     - C2's top held at vsum and its bottom returned to vcm, so the top no longer swings (F39); the codes beside mid-scale are still wide where division_in_converter misses (E2)
      - the project row step_sign_error (step_settle): 0.028 / 0.023 / 0.034 mV at tt / ss_cold / ff_hot (CI's run, ce4414c)
    * - E5
      - stability shown in the accumulate phase only; the clock-high phase misses

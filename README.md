@@ -60,13 +60,13 @@ from 10:13 to 11:00 UTC, at commit ce4414c (make test 2744 s; doc/ci-time.md). B
 | pd_mid (project): the code after a re-wake from power-down raised mid-conversion | <= 1 LSB | 0 LSB | all | extracted network |
 | pm_hold (project): phase margin in the clock-high phase | >= 55 deg | 63.0 deg | ff_hot (tt 69.2, ss_cold 70.3) | extracted network |
 | sampling_hazards (project): lines that close again at the end of track, short cycle-1 c2r | 0 | 0 | all | schematic (clkgen alone) |
-| step_sign_error (project): size error of steps 6..8 that follows the decision | <= 0.1 mV | 0.034 mV | ff_hot (tt 0.028, ss_cold 0.023) | extracted network |
+| step_sign_error (project): size error of steps 6..8 that follows the decision, against C2's own held division, so the divisions' shortfall lies outside it | <= 0.1 mV | 0.034 mV | ff_hot (tt 0.028, ss_cold 0.023) | extracted network |
 | division_in_converter (project): divisions 1..3 inside the converter | <= 0.15 % | **missed**: 0.79 % (tt 0.25, ff_hot 0.24) | ss_cold | extracted network |
 | track_flip (project): first decision after a track output of the other sign | 0 wrong | **missed**: 1 wrong (three attempts, doc/attempts/track_flip.md) | ss_cold | extracted network |
 | stress (project): largest abs(Vgs), abs(Vgd), abs(Vds) of any MOS | <= 1.98 V | **missed**: 2.185 V (three attempts, doc/attempts/stress.md) | ff_hot | extracted network |
 | division_ratio (cdn alone), the first division against C1's charge | <= 0.15 % | **missed**: 0.209 % (tt 0.173, ss_cold 0.133); divisions 2 and 3 within 0.08 % | ff_hot | extracted |
 | cdn.area_um2 | | 23228 um2 | | layout |
-| dnl, inl, missing_codes, enob, model_agreement | | not built: the model | | |
+| dnl, inl, missing_codes, enob, model_agreement | | not built: the model; the transistor converter already fails the DNL limit beside mid-scale at ss, -40 C, 1.62 V with res and cap low, from the shortfall that division_in_converter measures | | |
 | ctrl_bench, ctrl_reset, flow_* | | not built: the logic's benches and flow | | |
 
 "Extracted network" means the bench holds the network's extracted netlist and the other blocks'
