@@ -180,7 +180,7 @@ bias_ok's trip, and E6, E7 and E9 by the issue that closes the corners, after th
      - bias_ok's supply trip follows the resistor corner
      - serious
      - a comparator sets 0.514 of vdda against vmid, the reference's midpoint, so the trip is a ratio of resistors; a switched divider unit gives about 15 mV of hysteresis (F46)
-     - the project row bias_ok_trip (bias_trip, signoff/bias.toml): 1.572..1.585 V over 20 seeds at tt, ss_cold, ff_hot and ss, -40 C, res and cap low
+     - the project row bias_ok_trip (bias_trip, signoff/bias.toml): 1.572..1.587 V over 20 seeds at tt, ss_cold, ff_hot and ss, -40 C, res and cap low
    * - E4
      - every step carries an error that follows the decision, which made codes at mid-scale miss
      - critical

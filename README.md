@@ -54,7 +54,7 @@ from 10:13 to 11:00 UTC, at commit ce4414c (make test 2744 s; doc/ci-time.md). B
 | cm_phase_margin | >= 55 deg | 91.6 deg | ss_cold (tt 97.2, ff_hot 96.0) | extracted network |
 | headroom: least Vds - Vdsat at the swing's extremes | >= 50 mV | 136.2 mV | ss_cold | extracted network |
 | settle: division and accumulation steps | <= 25 ns | 16.76 ns | ss_cold (tt 11.25, ff_hot 8.13) | extracted network |
-| bias_ok_trip (project, signoff/bias.toml): vdda at which bias_ok rises on a 0.1 V/us ramp, 20 seeds | 1.55..1.60 V | 1.585 V at worst (1.572..1.585 over 80 draws) | ss_cold (tt, ff_hot and ss, -40 C, 1.62 V, res and cap low likewise) | schematic |
+| bias_ok_trip (project, signoff/bias.toml): vdda at which bias_ok rises on a 0.1 V/us ramp, 20 seeds | 1.55..1.60 V | 1.587 V at worst (1.572..1.587 over 80 draws) | ss_cold (tt, ff_hot and ss, -40 C, 1.62 V, res and cap low likewise) | schematic |
 | bias_start | <= 2 us | 0.230 us | ss_cold (tt 0.145, ff_hot 0.105) | extracted network |
 | ota_offset (project): effective offset after auto-zero, 20 seeds | <= 0.25 mV | 0.151 mV | ff_hot (ss_cold 0.132) | extracted network |
 | pd_mid (project): the code after a re-wake from power-down raised mid-conversion | <= 1 LSB | 0 LSB | all | extracted network |

@@ -49,4 +49,4 @@ Three figures are worth noting:
   the sign-off corners (failure F22).
 - bias_ok rose at 1.504..1.586 V of vdda in these runs of the former detector, whose trip followed
   the resistor corner. The present detector is a ratio against the reference: bias_trip reads
-  1.573..1.583 V over the 20 seeds at the four crossings (signoff sim, 2026-12-25).
+  1.573..1.586 V over the 20 seeds at the four crossings (signoff sim, 2026-12-25).
