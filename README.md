@@ -36,7 +36,10 @@ at ss, -40 C, 1.62 V with resistors and capacitors low.
 
 Every figure below is from one run. CI's script (`bash .ci/run`, which calls `make test` and with it
 `signoff run` on each configuration) ran in a clean clone with an empty HOME on 2026-12-25,
-from 10:13 to 11:00 UTC, at commit ce4414c (make test 2744 s; doc/ci-time.md). Both configurations ended SIGNOFF OPEN: every failing item is on the pending list.
+from 23:03 to 23:48 UTC, at commit 586630e (make test 2676 s; doc/ci-time.md). signoff/gaydiv.toml
+and signoff/cdn.toml ended SIGNOFF OPEN: every failing item is on the pending list.
+signoff/bias.toml ended SIGNOFF PASS. Its one row is bias_ok_trip, so that verdict covers the bias
+block's supply trip alone, not the macro, which is not signed off.
 
 | row | limit | value | corner | from |
 |---|---|---|---|---|
@@ -44,10 +47,10 @@ from 10:13 to 11:00 UTC, at commit ce4414c (make test 2744 s; doc/ci-time.md). B
 | codes: the same at every corner | <= 1 LSB | 0 LSB (51, 102, 153, 204 at each) | all | extracted network |
 | wake: power-down release to first valid code | <= 5 us | 2.926 us | all | extracted network |
 | wake_stretch | <= 3 us (stretch) | 2.926 us | all | extracted network |
-| power at 1 MS/s (vdda and the reference) | <= 2.2 mW | 1.115 mW (ss_cold 0.664, ff_hot 1.747) | tt | extracted network |
-| pd_current: vdda, vrefp and vrefn in power-down | <= 2 uA | 0.477 uA | ff_hot | extracted network |
-| offset_trimmed, 20 seeds | <= 2 mV | **missed** at ff_hot: 3 of 20 above 2 mV, worst 2.69 mV; tt at most 1.19, ss_cold 1.06 | all | schematic |
-| offset_untrimmed, 20 seeds | reported | 0.06..7.56 mV | all | schematic |
+| power at 1 MS/s (vdda and the reference) | <= 2.2 mW | 1.116 mW (ss_cold 0.666, ff_hot 1.750) | tt | extracted network |
+| pd_current: vdda, vrefp and vrefn in power-down | <= 2 uA | 0.483 uA | ff_hot | extracted network |
+| offset_trimmed, 20 seeds | <= 2 mV | **missed** at ff_hot: 2 of 20 above 2 mV, worst 3.19 mV; tt at most 1.19, ss_cold 0.94 | all | schematic |
+| offset_untrimmed, 20 seeds | reported | 0.06..7.69 mV | all | schematic |
 | trim_range | >= 30 mV | 33.59 mV | ss_cold (tt 42.13, ff_hot 49.01) | schematic |
 | trim_step (mean) | reported | 2.17 / 2.72 / 3.16 mV | ss_cold / tt / ff_hot | schematic |
 | phase_margin (accumulate phase) | >= 55 deg | 69.6 deg | ss_cold (tt 81.8, ff_hot 74.1) | extracted network |
@@ -55,15 +58,15 @@ from 10:13 to 11:00 UTC, at commit ce4414c (make test 2744 s; doc/ci-time.md). B
 | headroom: least Vds - Vdsat at the swing's extremes | >= 50 mV | 136.2 mV | ss_cold | extracted network |
 | settle: division and accumulation steps | <= 25 ns | 16.76 ns | ss_cold (tt 11.25, ff_hot 8.13) | extracted network |
 | bias_ok_trip (project, signoff/bias.toml): vdda at which bias_ok rises on a 0.1 V/us ramp, 20 seeds | 1.55..1.60 V | 1.587 V at worst (1.572..1.587 over 80 draws) | ss_cold (tt, ff_hot and ss, -40 C, 1.62 V, res and cap low likewise) | schematic |
-| bias_start | <= 2 us | 0.230 us | ss_cold (tt 0.145, ff_hot 0.105) | extracted network |
-| ota_offset (project): effective offset after auto-zero, 20 seeds | <= 0.25 mV | 0.151 mV | ff_hot (ss_cold 0.132) | extracted network |
+| bias_start | <= 2 us | 0.236 us | ss_cold (tt 0.149, ff_hot 0.110) | extracted network |
+| ota_offset (project): effective offset after auto-zero, 20 seeds | <= 0.25 mV | 0.150 mV | ff_hot (ss_cold 0.142) | extracted network |
 | pd_mid (project): the code after a re-wake from power-down raised mid-conversion | <= 1 LSB | 0 LSB | all | extracted network |
 | pm_hold (project): phase margin in the clock-high phase | >= 55 deg | 63.0 deg | ff_hot (tt 69.2, ss_cold 70.3) | extracted network |
 | sampling_hazards (project): lines that close again at the end of track, short cycle-1 c2r | 0 | 0 | all | schematic (clkgen alone) |
-| step_sign_error (project): size error of steps 6..8 that follows the decision, against C2's own held division, so the divisions' shortfall lies outside it | <= 0.1 mV | 0.034 mV | ff_hot (tt 0.028, ss_cold 0.023) | extracted network |
+| step_sign_error (project): size error of steps 6..8 that follows the decision, against C2's own held division, so the divisions' shortfall lies outside it | <= 0.1 mV | 0.028 mV | tt (ss_cold 0.023, ff_hot 0.009) | extracted network |
 | division_in_converter (project): divisions 1..3 inside the converter | <= 0.15 % | **missed**: 0.79 % (tt 0.25, ff_hot 0.24) | ss_cold | extracted network |
 | track_flip (project): first decision after a track output of the other sign | 0 wrong | **missed**: 1 wrong (three attempts, doc/attempts/track_flip.md) | ss_cold | extracted network |
-| stress (project): largest abs(Vgs), abs(Vgd), abs(Vds) of any MOS | <= 1.98 V | **missed**: 2.185 V (three attempts, doc/attempts/stress.md) | ff_hot | extracted network |
+| stress (project): largest abs(Vgs), abs(Vgd), abs(Vds) of any MOS | <= 1.98 V | **missed**: 2.186 V (three attempts, doc/attempts/stress.md) | ff_hot | extracted network |
 | division_ratio (cdn alone), the first division against C1's charge | <= 0.15 % | **missed**: 0.209 % (tt 0.173, ss_cold 0.133); divisions 2 and 3 within 0.08 % | ff_hot | extracted |
 | cdn.area_um2 | | 23228 um2 | | layout |
 | dnl, inl, missing_codes, enob, model_agreement | | not built: the model; the transistor converter already fails the DNL limit beside mid-scale at ss, -40 C, 1.62 V with res and cap low, from the shortfall that division_in_converter measures | | |
@@ -85,7 +88,7 @@ Other figures from the same run:
   plate one column over) cannot show its catch while division_ratio misses without it; it stands
   in the pending list.
 - Switch on-resistance (switch_ron, on the schematic) and the corner crossings (doc/crossings.md,
-  runs of an earlier design) are the project's own figures.
+  runs of an earlier design, and bias_trip's of this one) are the project's own figures.
 
 Rows not yet met, and parts not built yet, stand in `signoff/pending` with their reasons. CI prints
 that list at the end.

@@ -1,44 +1,46 @@
 # CI time
 
-These figures come from CI's script on a clean clone (`bash .ci/run`, 2026-12-25, 10:13..11:00 UTC,
-commit ce4414c, 8 cores, an empty HOME). Each run's time is the span from its deck's writing to its
+These figures come from CI's script on a clean clone (`bash .ci/run`, 2026-12-25, 23:03..23:48 UTC,
+commit 586630e, 8 cores, an empty HOME). Each run's time is the span from its deck's writing to its
 log's last write in build/signoff/NAME/spec, so it includes the slowing from sharing the cores
 with seven other runs. Every bench with the network simulates its extracted netlist. This
-machine's speed figure: `signoff sim signoff/gaydiv.toml ota_loop --corner tt -j 1` took 10.3 s
-with the machine otherwise idle (2026-12-25, 11:01 UTC; the bench now runs six AC analyses).
+machine's speed figure: `signoff sim signoff/gaydiv.toml ota_loop --corner tt -j 1` took 8.75 s
+with the machine otherwise idle (2026-12-25, 23:54 UTC; the bench runs six AC analyses).
 
 | bench | runs | mean a run | longest | all runs | plan's budget a run |
 |---|---|---|---|---|---|
-| adc_pd | 3 | 19.6 min | 20.5 min | 58.8 min | 2 min |
-| adc | 3 | 18.7 min | 20.0 min | 56.2 min | 8 min |
-| cmp_trim | 60 (20 seeds x 3 corners) | 40 s | 56 s | 39.5 min | 30 s |
-| step_settle | 3 | 10.0 min | 10.7 min | 29.9 min | 3 min |
-| ota_offset | 40 (20 seeds x 2 corners) | 40 s | 62 s | 26.7 min | 20 s |
-| track_flip | 1 (ss_cold) | 13.1 min | | 13.1 min | |
-| stress | 1 (ff_hot) | 10.5 min | | 10.5 min | 6 min |
-| bias_start | 3 | 70 s | 73 s | 3.5 min | 30 s |
-| ota_headroom | 1 (ss_cold) | 2.3 min | | 2.3 min | 2 min |
-| clk_phases | 3 | 47 s | 49 s | 2.3 min | 1 min |
-| trim_sweep | 3 | 26 s | 32 s | 1.3 min | 20 s |
-| cdn_ratio (signoff/cdn.toml) | 3 | 19 s | 21 s | 0.9 min | |
-| ota_loop | 3 | 11 s | 16 s | 0.6 min | 20 s |
+| adc | 3 | 20.2 min | 22.2 min | 60.5 min | 8 min |
+| adc_pd | 3 | 19.7 min | 22.3 min | 59.1 min | 2 min |
+| cmp_trim | 60 (20 seeds x 3 corners) | 36 s | 44 s | 35.9 min | 30 s |
+| ota_offset | 40 (20 seeds x 2 corners) | 51 s | 63 s | 34.0 min | 20 s |
+| step_settle | 3 | 10.9 min | 11.4 min | 32.8 min | 3 min |
+| track_flip | 1 (ss_cold) | 13.0 min | | 13.0 min | |
+| stress | 1 (ff_hot) | 11.6 min | | 11.6 min | 6 min |
+| bias_start | 3 | 70 s | 76 s | 3.5 min | 30 s |
+| clk_phases | 3 | 46 s | 48 s | 2.3 min | 1 min |
+| bias_trip (signoff/bias.toml) | 80 (20 seeds x 4 corners) | 1.3 s | 1.7 s | 1.8 min | |
+| ota_headroom | 1 (ss_cold) | 85 s | | 1.4 min | 2 min |
+| trim_sweep | 3 | 24 s | 24 s | 1.2 min | 20 s |
+| cdn_ratio (signoff/cdn.toml) | 3 | 12 s | 12 s | 0.6 min | |
+| ota_loop | 3 | 9 s | 12 s | 0.4 min | 20 s |
 
-The runs above come to 245.6 minutes; the planted faults' reruns add about 2 (bias_start three
-times, 101 s of signoff's faults check) and 0.4 (cdn_ratio three times), so simulation took about
-248 CPU-minutes, against the 200 asked, and `make test` took 2744 s (45.7 minutes). The previous
-run, at 0af9957, took 369 CPU-minutes and 57 minutes. Five benches pass 10 minutes a run while they
-share the cores: adc_pd, adc, track_flip, step_settle and stress. Alone, adc took 9.3 to 10.6
-minutes and adc_pd 10.0 minutes at one corner (signoff sim, 2026-12-25, load 3 to 7). Both rules stay
-open (`ci-time` in signoff/pending).
+The runs above come to 258.1 minutes; the planted faults' reruns add about 1 (bias_start three
+times, 52 s of signoff's faults check) and 0.3 (cdn_ratio three times, 16 s), so simulation took
+about 259 CPU-minutes, against the 200 asked, and `make test` took 2676 s (44.6 minutes). The
+previous run, at ce4414c, took about 248 CPU-minutes and 2744 s. bias_trip adds 1.8 of them; the
+other benches changed only by the bias block's new detector, and most of the rest of the
+difference is the sharing of the cores. Five
+benches pass 10 minutes a run while they share the cores: adc, adc_pd, track_flip, stress and
+step_settle. Alone, adc took 9.3 to 10.6 minutes and adc_pd 10.0 minutes at one corner (signoff
+sim, 2026-12-25, load 3 to 7). Both rules stay open (`ci-time` in signoff/pending).
 
-cmp_trim's 60 runs fell from 213 to 40 CPU-minutes. The whole-circuit benches are now most of
-the time: their time follows the extracted network's 990 capacitors and clkgen's edges, which cost
-tens of points each while ngspice holds trtol at 1 with the controller's XSPICE devices. adc's
-0.2 ns step limit costs nothing measurable: without it, adc at tt gave the same figures in the same
-9.3 minutes (signoff sim, 2026-12-25, on the present network with the clkgen before F37, run
-side by side with the limit kept), so it stays. adc and adc_pd now end where their last figure
-is read (6.4 and 9.6 us). step_settle grew to two whole conversions after 1.2 us of track, which
-its division and step figures need.
+The whole-circuit benches are most of the time: their time follows the extracted network's 990
+capacitors and clkgen's edges, which cost tens of points each while ngspice holds trtol at 1 with
+the controller's XSPICE devices. adc's 0.2 ns step limit costs nothing measurable: without it, adc
+at tt gave the same figures in the same 9.3 minutes (signoff sim, 2026-12-25, on the present
+network with the clkgen before F37, run side by side with the limit kept), so it stays. adc and
+adc_pd end where their last figure is read (6.4 and 9.6 us). step_settle runs two whole
+conversions after 1.2 us of track, which its division and step figures need.
 
 ## cmp_trim
 
