@@ -1,4 +1,4 @@
-* Bias receivers: the opamp's and the preamp's bias inputs
+* Bias receivers
 
 * Diodes and mirror gates as in the opamp and the preamp. The mirrors' drains go to vss, where
 * they carry their copies from the bench supply; pdb pulls each pin up in power-down.

@@ -140,7 +140,7 @@ bias_ok's trip, and E6, E7 and E9 by the issue that closes the corners, after th
      - a code flagged valid below the supply range
      - minor
      - bias_ok waits for vdda: a supply detector holds it low below about 1.57 V (E3)
-     - the project row bias_ok_trip (E3); adc at ss_cold with vdda and vccd at 1.55 V reads 51, 102, 152 and 204 (signoff sim, 2026-12-25)
+     - the project row bias_ok_trip (E3); adc at ss_cold with vdda and vccd at 1.55 V reads 51, 102, 152 and 204 (extracted network, signoff sim, 2026-12-25)
    * - A1
      - a nulling pair has no headroom with its gates at 0.8 V
      - serious
@@ -179,8 +179,8 @@ bias_ok's trip, and E6, E7 and E9 by the issue that closes the corners, after th
    * - E3
      - bias_ok's supply trip follows the resistor corner
      - serious
-     - a comparator sets 0.514 of vdda against vmid, the reference's midpoint, so the trip is a ratio of resistors; a switched divider unit gives about 15 mV of hysteresis (F46)
-     - the project row bias_ok_trip (bias_trip, signoff/bias.toml): 1.572..1.587 V over 20 seeds at tt, ss_cold, ff_hot and ss, -40 C, res and cap low
+     - a comparator sets 0.514 of vdda against vmid, the reference's midpoint, so the trip is a ratio of resistors; a switched divider unit gives about 15 mV of hysteresis (F46, G6)
+     - the project row bias_ok_trip (bias_trip, signoff/bias.toml, schematic): 1.572..1.587 V over 20 seeds at tt, ss_cold, ff_hot and ss, -40 C, res and cap low (CI's run, 586630e)
    * - E4
      - every step carries an error that follows the decision, which made codes at mid-scale miss
      - critical

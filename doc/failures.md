@@ -659,20 +659,26 @@ netlist with the other blocks' schematics, or from a scratch deck of them; none 
   needs, and slow, cold transistors raise the threshold.
 - Fix: a comparator, an nfet pair at 0.8 V with a pfet mirror, sets 0.514 of vdda against vmid,
   the midpoint of the reference's divider, so the trip is a ratio of resistors. A divider unit
-  shorted while bias_ok is high gives about 15 mV of hysteresis. Three slips came on the way:
+  shorted while bias_ok is high gives about 15 mV of hysteresis. Four slips came on the way:
   - With the divider switched at its bottom, sup rested at vdda in power-down, and the pair with
     sdet's pull-down drew 53 uA at ff_hot. The switch went to the top, so the divider rests at vss.
   - An L = 0.15 top switch leaked 0.3 uA in power-down at ff_hot. At L = 0.35 the block draws
     0.086 uA there, as before (bias_start, signoff sim, 2026-12-25).
+  - A plain inverter after the comparator held sdb floating while sdet sat between about 0.50
+    and 0.69 V, because near 1.58 V its two thresholds add up to about vdda. sok then rose at
+    sdet 0.69 V and fell at 0.50 V, which added about 20 mV of hysteresis that no device set
+    (bias_trip at tt, schematic, scratch copy, 2026-12-25). A 0.5 uA pull-up from pg beside the
+    inverter's pfet gives it one threshold.
   - CI's run of that design (a2cad01) put the comparator's mirror output XMCM among the stress
     bench's devices over 1.98 V (Vds 2.063 V at the wake): sdet, released as pd fell, floated
     with ctl while vmid fell from vrefp and went 82 mV below vss. A second pull-down, on while the
     start-up is on (as det has), leaves 40 mV in bias_start at ff_hot with a pd pulse (a scratch
     copy of the deck, 2026-12-25). The stress row stays pending with its edge overshoots.
-- Shown: bias_ok_trip reads 1.572..1.587 V over the same 80 draws (signoff run signoff/bias.toml,
-  2026-12-25), and 1.573..1.586 V over 20 seeds at each crossing of doc/crossings.md. The rise
-  stays above 1.55 V, where adc at ss_cold with vdda and vccd at 1.55 V read 51, 102, 152 and 204
-  (signoff sim, 2026-12-25, with the former detector, which then let the converter wake). The
-  whole converter at ss, -40 C, 1.62 V with res and cap low (adc with the extracted network, seeds
-  1..7, signoff sim from a scratch configuration of that one corner, 2026-12-25) woke in 2.926 us
-  in every draw and read the four codes within 1 LSB.
+- Shown: bias_ok_trip reads 1.572..1.587 V over the same 80 draws (schematic, signoff run
+  signoff/bias.toml and CI's run of 586630e, 2026-12-25), and 1.573..1.586 V over 20 seeds at each
+  crossing of doc/crossings.md. The rise stays above 1.55 V, where adc at ss_cold with vdda and vccd
+  at 1.55 V read 51, 102, 152 and 204 (extracted network, signoff sim, 2026-12-25, with the former
+  detector, which then let the converter wake). The whole converter at ss, -40 C, 1.62 V with res
+  and cap low (adc with the extracted network, seeds 1..7, signoff sim from a scratch configuration
+  of that one corner, 2026-12-25) woke in 2.926 us in every draw and read the four codes within 1
+  LSB.

@@ -38,7 +38,7 @@ that pin (pin voltage stays at or above 0.45 V at ss_cold) and mirrors from it.
 | ib_ota | 20 uA | ota |
 | ib_pre | 10 uA | preamp (tail) |
 | ib_trim | 10 uA | preamp (trim DAC reference) |
-| bias_ok | logic, high once the reference current is above about 70% of its final value and vdda is above about 1.58 V (1.572..1.587 V on a 0.1 V/us ramp over corners, crossings and seeds); low again about 15 mV under its rise | clkgen, controller |
+| bias_ok | logic, high once the reference current is above about 70% of its final value and vdda is above about 1.58 V (1.572..1.587 V on bias_trip's 0.1 V/us ramp over corners, crossings and seeds, schematic, CI's run of 586630e and signoff sim of the crossings, 2026-12-25); low again about 15 mV under its rise | clkgen, controller |
 
 In power-down (pd high, pd_b low) every block draws no current from vdda: gates at their rails.
 
